@@ -1,0 +1,222 @@
+"""Calibration bench: power-up with the SAR at the corner, then offset and TC with the code held."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import measure  # noqa: E402
+from bench.post_startup import WAVES, code_at_end  # noqa: E402
+
+MID_CODE = 32
+TEMPS = list(range(0, 86, 5))
+
+# tight tolerances: the default reltol is larger than a sub-millivolt offset at 0.7 V
+TIGHT = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 itl1=500"
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as error:
+        raise measure.MeasureError(f"{error.args[0]} is not set: run through signoff") from error
+
+
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cells(setup):
+    """Run-time copy of the kit cells that bgr_top uses and the netlist lacks.
+
+    signoff's netlist for a command bench holds the listed cells and their kit cells only,
+    and bgr_top's logic buffers are not among them.
+    """
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(setup["netlist"]).read_text(),
+                             re.MULTILINE | re.IGNORECASE))
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", (ROOT / "ip/bgr_top.spice").read_text()))
+    try:
+        library = KIT_CELLS.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"kit cells: {error}") from error
+    blocks = []
+    for name in sorted(wanted - defined):
+        found = re.search(rf"^\.subckt {name}\s.*?^\.ends", library, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise measure.MeasureError(f"kit cell {name} not in {KIT_CELLS}")
+        blocks.append(found.group(0))
+    path = setup["folder"] / "kit_cells.spice"
+    path.write_text("* copied at run time from the kit\n" + "\n".join(blocks) + "\n")
+    return path
+
+
+def common_lines(setup):
+    return [
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {kit_cells(setup)}",
+        f".include {ROOT}/ip/bgr_top.spice",
+    ]
+
+
+def run_ngspice(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=1800)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {deck.name}, see {log.name}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if "error" in line.lower() and "no error" not in line.lower():
+            raise measure.MeasureError(f"{deck.name}: {line.strip()}")
+    return result.stdout
+
+
+def calibrate(setup):
+    """Power-up transient with the logic; the code and VREF when done has settled."""
+    folder = setup["folder"]
+    lines = [f"calibration power-up at {os.environ.get('SIGNOFF_CORNER', '?')}"]
+    lines += common_lines(setup)
+    lines += [
+        f".include {ROOT}/bench/powerup.spice",
+        f'.model calibration d_cosim simulation="{ROOT}/build/bgr_cal_cosim.so"',
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({wave})" for wave in ["vref", "por_n", "done", "cal"])
+        + " i(vsup) " + " ".join(f"v(trim{bit})" for bit in range(5, -1, -1))
+        + " v(xdut.va) v(xdut.vb)",
+        "tran 20n 150u 0 200n",
+        "wrdata calib_powerup.dat v(vref) v(por_n) v(done) v(cal) i(vsup) "
+        + " ".join(f"v(trim{bit})" for bit in range(5, -1, -1)),
+        "let vref_end = v(vref)[length(v(vref))-1]",
+        "let va_end = v(xdut.va)[length(v(xdut.va))-1]",
+        "let vb_end = v(xdut.vb)[length(v(xdut.vb))-1]",
+        'echo "vref_end = $&vref_end"',
+        'echo "va_end = $&va_end"',
+        'echo "vb_end = $&vb_end"',
+        ".endc",
+        ".end",
+    ]
+    text = run_ngspice(folder, "calib_powerup", lines)
+    data = measure.read_wrdata(folder / "calib_powerup.dat", WAVES)
+    done = measure.rising_edges(data["scale"], data["done"], 0.3 * setup["vdd"],
+                                0.7 * setup["vdd"])
+    if len(done) != 1:
+        raise measure.MeasureError(f"calibration did not finish once (done rose {len(done)} times)")
+    state = measure.read_figures(text, ["vref_end", "va_end", "vb_end"])
+    measure.check_vref(state["vref_end"])
+    return code_at_end(data, setup["vdd"]), state
+
+
+def held_code_lines(code, vdd):
+    lines = ["Vcal cal 0 0"]
+    for bit in range(5, -1, -1):
+        level = vdd if code >> bit & 1 else 0
+        lines.append(f"Vt{bit} trim{bit} 0 {level}")
+    return lines
+
+
+def alter_code_lines(code, vdd):
+    return [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1)]
+
+
+def held_analyses(setup, code, state):
+    """Offsets at the found code and at mid code, then VREF from 0 to 85 C, code held."""
+    folder = setup["folder"]
+    vdd = setup["vdd"]
+    lines = [f"offset and TC with code {code} held"]
+    lines += common_lines(setup)
+    lines += [
+        "Vsup vdd 0 {vdd}",
+        "Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top",
+        "Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+    ]
+    lines += held_code_lines(code, vdd)
+    lines += [
+        TIGHT,
+        f".nodeset v(vref)={state['vref_end']:.6f} v(xdut.va)={state['va_end']:.6f} "
+        f"v(xdut.vb)={state['vb_end']:.6f} v(por_n)={vdd}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let trimmed_va = v(xdut.va)",
+        "let trimmed_vb = v(xdut.vb)",
+        "let trimmed_vref = v(vref)",
+        'echo "trimmed_va = $&trimmed_va"',
+        'echo "trimmed_vb = $&trimmed_vb"',
+        'echo "trimmed_vref = $&trimmed_vref"',
+    ]
+    lines += alter_code_lines(MID_CODE, vdd)
+    lines += [
+        "op",
+        "let mid_va = v(xdut.va)",
+        "let mid_vb = v(xdut.vb)",
+        "let mid_vref = v(vref)",
+        'echo "mid_va = $&mid_va"',
+        'echo "mid_vb = $&mid_vb"',
+        'echo "mid_vref = $&mid_vref"',
+    ]
+    # one operating point a temperature: a .dc temp sweep left VREF jumping by
+    # millivolts at the resistors' 30 C reference
+    lines += alter_code_lines(code, vdd)
+    lines += [
+        f"foreach temperature {' '.join(str(t) for t in TEMPS)}",
+        "  option temp=$temperature",
+        "  op",
+        "  let sweep_vref = v(vref)",
+        '  echo "sweep_point $temperature $&sweep_vref"',
+        "end",
+        ".endc",
+        ".end",
+    ]
+    text = run_ngspice(folder, "calib_held", lines)
+    names = [f"{prefix}_{node}" for prefix in ("trimmed", "mid") for node in ("va", "vb", "vref")]
+    values = measure.read_figures(text, names)
+    return values, sweep_points(text)
+
+
+def sweep_points(text):
+    """Temperature and VREF of each `sweep_point T V` line."""
+    points = re.findall(rf"^sweep_point\s+({measure.NUMBER})\s+({measure.NUMBER})\s*$", text,
+                        re.MULTILINE)
+    if len(points) != len(TEMPS):
+        raise measure.MeasureError(f"TC sweep gave {len(points)} points, not {len(TEMPS)}")
+    temps = [float(point[0]) for point in points]
+    if temps != [float(t) for t in TEMPS]:
+        raise measure.MeasureError(f"TC sweep temperatures {temps} are not {TEMPS}")
+    return {"temp": temps, "vref": [float(point[1]) for point in points]}
+
+
+def main():
+    setup = environment()
+    code, state = calibrate(setup)
+    values, sweep = held_analyses(setup, code, state)
+    residual = measure.offset_mv(values["trimmed_va"], values["trimmed_vb"], values["trimmed_vref"])
+    untrimmed = measure.offset_mv(values["mid_va"], values["mid_vb"], values["mid_vref"])
+    tc = measure.box_tc_ppm(sweep["temp"], sweep["vref"])
+    signed = (values["trimmed_va"] - values["trimmed_vb"]) * 1e3
+    print(f"code = {code}")
+    print(f"vos_residual_mv = {residual:.6g}")
+    print(f"vos_residual_signed_mv = {signed:.6g}")
+    print(f"vos_untrimmed_mv = {untrimmed:.6g}")
+    print(f"tc_ppm = {tc:.6g}")
+    print(f"vref_v = {values['trimmed_vref']:.6g}")
+    print(f"vref_span_mv = {(max(sweep['vref']) - min(sweep['vref'])) * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"calib: {error}")

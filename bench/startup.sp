@@ -1,0 +1,12 @@
+rasa-bandgap power-up: supply ramp, start-up, calibration by the SAR, loop closed
+.include $ROOT/ip/bgr_top.spice
+.include $ROOT/bench/powerup.spice
+.model calibration d_cosim simulation="$ROOT/build/bgr_cal_cosim.so"
+
+.control
+set num_threads=1
+save v(vref) v(por_n) v(done) v(cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
+tran 20n 260u 0 200n
+wrdata startup.dat v(vref) v(por_n) v(done) v(cal) i(vsup) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

@@ -1,0 +1,38 @@
+* bgr_bias: weak-inversion beta multiplier, pfet mirror outputs and the vref hold source
+.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold
+
+* beta multiplier, K = 8, kick is the pfet gate line
+XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.5 uA in moderate inversion, 20 um2 against Vth mismatch in the 70 mV drop
+XM2 kick ng ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=16 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* eight XM1 units, body on vss
+XM3 kick kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 ng kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units of 0.25 uA each side
+
+* source resistor, four of the core's unit segments
+XRs0 ns rs1 vss sky130_fd_pr__res_high_po w=0.69 l=72
+XRs1 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=72
+XRs2 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=72
+XRs3 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=72
+
+* start-up leg
+XMSU kick kick ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Conducts while kick sits more than about 0.5 V above ng, which happens only with the
+* multiplier off. Running, kick - ng is 0.26 V at most (ff_hot) and the leak stays under 1 nA.
+
+* mirror outputs, pfet unit w=1 l=8
+XMT ibias_tail kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD idac kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The unit runs near weak inversion (VSG 1.1 V against a threshold near 1 V), so the hold source
+* loses only 0.3 % at VSD = 0.42 V. The small gate area keeps kick fast at start-up.
+
+* hold source, on while cal is high
+XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 12.5 units, 3.14 uA at tt: the core alone then sits within 12 mV of its closed-loop VREF
+XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch, a few mV drop, pA off-state leak into vref
+Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
+.ends bgr_bias

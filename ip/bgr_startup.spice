@@ -1,0 +1,49 @@
+* bgr_startup: vref Schmitt detector, core injection, bias kick and filtered reset
+.subckt bgr_startup vdd vss vref kick por_n
+
+* vref detector, sense high while engaged
+XMP1 sense vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 sense vref foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pfet stays off at vref = 1.24 V (VSG 0.65 V at most), so there is no static current once
+* released. The trip point rides on vdd - |Vtp|, hence the lower engage level at ss_cold.
+XMKP sense engage_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper, sets the hysteresis and holds sense while the foot is still off
+
+* foot fed from the bias
+XMPC bias_n kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNS foot bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Release needs the multiplier running. Early in the ramp vdd - |Vtp| is small and the detector
+* alone would release at 0.5 V with the bias still off, so the hold source would not carry vref on.
+* The half-unit copy (about 0.13 uA) is the whole idle current.
+
+* digital levels
+Xinv1 sense vss vss vdd vdd engage_n sky130_fd_sc_hd__inv_1
+Xinv2 engage_n vss vss vdd vdd engage sky130_fd_sc_hd__inv_1
+
+* injection into vref
+XMI vref engage_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* 47 uA at ss_cold, 87 uA at ff_hot, vref at 0.8 V
+
+* bias kick, about 0.4 uA
+XMK1 kick engage k1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMK2 k1 engage k2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMK3 k2 engage k3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMK4 k3 engage k4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMK5 k4 engage k5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMK6 k5 engage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Six in series and w=0.5, because w=0.42 at l=20 gives NaN currents at ss in ngspice.
+
+* reset filter, 1.5 us to assert, 1 to 2 us to release
+XMFP filt engage vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMFN1 filt engage f1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMFN2 f1 engage f2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMFN3 f2 engage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCF1 vss filt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCF2 vss filt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gate capacitors, 1.7 pF while filt is above threshold
+
+* reset output
+Xinv3 filt vss vss vdd vdd filt_n sky130_fd_sc_hd__inv_1
+Xinv4 filt_n vss vss vdd vdd por_n sky130_fd_sc_hd__inv_1
+.ends bgr_startup

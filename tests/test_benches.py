@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from bench import calib, post_dac, post_startup
+from bench.measure import MeasureError
+
+VDD = 1.8
+
+
+def power_up_record(done_at=105e-6, vref_final=1.236, code=41, por_pulses=1):
+    time = np.linspace(0, 260e-6, 26001)
+    vref = vref_final * (1 - np.exp(-np.maximum(time - 10e-6, 0) / 3e-6))
+    # a 2 percent step when the loop closes, gone 5 us later
+    vref = vref + 0.02 * vref_final * ((time > done_at) & (time < done_at + 5e-6))
+    por = np.where(time > 20e-6, VDD, 0.0)
+    if por_pulses == 2:
+        por = np.where((time > 60e-6) & (time < 61e-6), 0.0, por)
+    done = np.where(time > done_at, VDD, 0.0)
+    data = {"scale": time, "vref": vref, "por_n": por, "done": done, "cal": VDD - done,
+            "isup": np.full_like(time, -30e-6)}
+    for bit in range(6):
+        data[f"trim{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    return data
+
+
+def test_power_up_known_answer():
+    figures = post_startup.power_up_figures(power_up_record(), VDD)
+    # settles when the close step ends, 110 us, minus the 10 us ramp
+    assert figures["settle_us"] == pytest.approx(100.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(95.0, abs=0.05)
+    assert figures["idd_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["vref_v"] == pytest.approx(1.236, abs=1e-6)
+    assert figures["por_edges"] == 1
+    assert figures["code"] == 41
+
+
+def test_power_up_code_bit_order():
+    assert post_startup.power_up_figures(power_up_record(code=0b000011), VDD)["code"] == 3
+    assert post_startup.power_up_figures(power_up_record(code=0b110000), VDD)["code"] == 48
+
+
+def test_power_up_counts_a_second_reset():
+    assert post_startup.power_up_figures(power_up_record(por_pulses=2), VDD)["por_edges"] == 2
+
+
+def test_power_up_without_done_fails():
+    data = power_up_record()
+    data["done"] = np.zeros_like(data["scale"])
+    with pytest.raises(MeasureError, match="done rose 0 times"):
+        post_startup.power_up_figures(data, VDD)
+
+
+def test_power_up_half_level_trim_fails():
+    data = power_up_record()
+    data["trim3"][-1] = VDD / 2
+    with pytest.raises(MeasureError, match="no logic level"):
+        post_startup.power_up_figures(data, VDD)
+
+
+def dac_text(points, names):
+    lines = ["noise line", "dac_point 3 oops"]
+    for code, values in enumerate(points):
+        lines.append("dac_point " + " ".join(str(v) for v in [code, *values]))
+    return "\n".join(lines)
+
+
+def test_dac_alone_known_answer():
+    unit = 9e-9
+    rows = [((2 * code - 63.5) * unit, (2 * code - 62.5) * unit) for code in range(64)]
+    points = post_dac.dac_points(dac_text(rows, 2), ["sink_cal", "sink_loop"])
+    figures = post_dac.alone_figures(points)
+    assert figures["unit_na"] == pytest.approx(9.0, rel=1e-9)
+    assert figures["half_shift_lsb"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["dnl_alone_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_loop_known_answer_and_sign():
+    lsb = 0.4e-3
+    rows = [(1.236 - 11 * (12.6e-3 - code * lsb), 12.6e-3 - code * lsb) for code in range(64)]
+    figures = post_dac.loop_figures(post_dac.dac_points(dac_text(rows, 2), ["vref", "offset"]))
+    assert figures["lsb_mv"] == pytest.approx(0.4, rel=1e-9)
+    assert figures["vos_code32_mv"] == pytest.approx(-0.2, abs=1e-9)
+    # an offset that rises with the code is a swapped DAC
+    swapped = [(vref, -offset) for vref, offset in rows]
+    with pytest.raises(MeasureError, match="does not fall"):
+        post_dac.loop_figures(post_dac.dac_points(dac_text(swapped, 2), ["vref", "offset"]))
+
+
+def test_dac_loop_dead_code_fails():
+    rows = [(1.2, 10e-3 - code * 0.4e-3) for code in range(64)]
+    rows[17] = (0.3, rows[17][1])
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        post_dac.loop_figures(post_dac.dac_points(dac_text(rows, 2), ["vref", "offset"]))
+
+
+def test_dac_points_missing_code_fails():
+    rows = [(1.2, 0.0)] * 63
+    with pytest.raises(MeasureError):
+        post_dac.dac_points(dac_text(rows, 2), ["vref", "offset"])
+
+
+def test_calib_sweep_points():
+    text = "\n".join(f"sweep_point {t} {1.236 + 1e-5 * t}" for t in calib.TEMPS)
+    sweep = calib.sweep_points(text)
+    assert sweep["temp"] == [float(t) for t in calib.TEMPS]
+    assert sweep["vref"][-1] == pytest.approx(1.236 + 85e-5)
+
+
+def test_calib_sweep_missing_point_fails():
+    text = "\n".join(f"sweep_point {t} 1.236" for t in calib.TEMPS[:-1])
+    with pytest.raises(MeasureError):
+        calib.sweep_points(text)
+
+
+def test_calib_held_code_levels():
+    lines = calib.held_code_lines(0b100101, VDD)
+    assert "Vt5 trim5 0 1.8" in lines
+    assert "Vt4 trim4 0 0" in lines
+    assert "Vt0 trim0 0 1.8" in lines
