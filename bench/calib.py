@@ -15,8 +15,10 @@ from bench.post_startup import WAVES, code_at_end  # noqa: E402
 MID_CODE = 32
 TEMPS = list(range(0, 86, 5))
 
-# tight tolerances: the default reltol is larger than a sub-millivolt offset at 0.7 V
-TIGHT = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 gmin=1e-15 itl1=500"
+# Tight tolerances, because the default reltol is larger than a sub-millivolt offset at 0.7 V.
+# gmin and abstol stay at their defaults: lower ones sent most operating points through
+# ngspice's transient fallback, which accepted false solutions.
+TIGHT = ".options reltol=1e-6 vntol=1e-9"
 
 
 def environment():
@@ -83,14 +85,35 @@ def run_ngspice(folder, name, lines):
     return result.stdout
 
 
+def circuit_lines(setup, code=None):
+    """The power-up netlist, shared by the calibration run and the held-code runs.
+
+    Mismatch comes from the order in which ngspice draws its random numbers, so both runs
+    must have exactly the same devices in the same order. With a code given, the logic pins
+    are taken from DC sources instead of the logic, by parameters alone.
+    """
+    vdd = setup["vdd"]
+    held = code is not None
+    lines = common_lines(setup)
+    lines += [
+        f".include {ROOT}/bench/powerup.spice",
+        f'.model calibration d_cosim simulation="{ROOT}/build/bgr_cal_cosim.so"',
+        f".param r_logic={'1T' if held else '1k'} r_held={'1k' if held else '1T'}",
+        "Vhcal hcal 0 0",
+        "Rhcal hcal cal {r_held}",
+    ]
+    for bit in range(5, -1, -1):
+        level = vdd if held and code >> bit & 1 else 0
+        lines += [f"Vh{bit} h{bit} 0 {level}", f"Rh{bit} h{bit} trim{bit} {{r_held}}"]
+    return lines
+
+
 def calibrate(setup):
     """Power-up transient with the logic; the code and VREF when done has settled."""
     folder = setup["folder"]
     lines = [f"calibration power-up at {os.environ.get('SIGNOFF_CORNER', '?')}"]
-    lines += common_lines(setup)
+    lines += circuit_lines(setup)
     lines += [
-        f".include {ROOT}/bench/powerup.spice",
-        f'.model calibration d_cosim simulation="{ROOT}/build/bgr_cal_cosim.so"',
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({wave})" for wave in ["vref", "por_n", "done", "cal"])
@@ -119,54 +142,36 @@ def calibrate(setup):
     return code_at_end(data, setup["vdd"]), state
 
 
-def held_code_lines(code, vdd):
-    lines = ["Vcal cal 0 0"]
-    for bit in range(5, -1, -1):
-        level = vdd if code >> bit & 1 else 0
-        lines.append(f"Vt{bit} trim{bit} 0 {level}")
-    return lines
+def held_lines(setup, code, state):
+    """Netlist for operating points with the code held, started from the calibrated state."""
+    vdd = setup["vdd"]
+    return circuit_lines(setup, code) + [
+        TIGHT,
+        f".nodeset v(vref)={state['vref_end']:.6f} v(xdut.va)={state['va_end']:.6f} "
+        f"v(xdut.vb)={state['vb_end']:.6f} v(por_n)={vdd}",
+    ]
 
 
 def alter_code_lines(code, vdd):
-    return [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1)]
+    return [f"alter vh{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1)]
+
+
+def echo_point(prefix):
+    lines = []
+    for node, vector in (("va", "v(xdut.va)"), ("vb", "v(xdut.vb)"), ("vref", "v(vref)")):
+        lines += [f"let {prefix}_{node} = {vector}",
+                  f'echo "{prefix}_{node} = $&{prefix}_{node}"']
+    return lines
 
 
 def held_analyses(setup, code, state):
     """Offsets at the found code and at mid code, then VREF from 0 to 85 C, code held."""
-    folder = setup["folder"]
     vdd = setup["vdd"]
     lines = [f"offset and TC with code {code} held"]
-    lines += common_lines(setup)
-    lines += [
-        "Vsup vdd 0 {vdd}",
-        "Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top",
-        "Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
-    ]
-    lines += held_code_lines(code, vdd)
-    lines += [
-        TIGHT,
-        f".nodeset v(vref)={state['vref_end']:.6f} v(xdut.va)={state['va_end']:.6f} "
-        f"v(xdut.vb)={state['vb_end']:.6f} v(por_n)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let trimmed_va = v(xdut.va)",
-        "let trimmed_vb = v(xdut.vb)",
-        "let trimmed_vref = v(vref)",
-        'echo "trimmed_va = $&trimmed_va"',
-        'echo "trimmed_vb = $&trimmed_vb"',
-        'echo "trimmed_vref = $&trimmed_vref"',
-    ]
-    lines += alter_code_lines(MID_CODE, vdd)
-    lines += [
-        "op",
-        "let mid_va = v(xdut.va)",
-        "let mid_vb = v(xdut.vb)",
-        "let mid_vref = v(vref)",
-        'echo "mid_va = $&mid_va"',
-        'echo "mid_vb = $&mid_vb"',
-        'echo "mid_vref = $&mid_vref"',
-    ]
+    lines += held_lines(setup, code, state)
+    lines += [".control", "set num_threads=1", "op"] + echo_point("trimmed")
+    lines += alter_code_lines(MID_CODE, vdd) + ["op"] + echo_point("mid")
+
     # one operating point a temperature: a .dc temp sweep left VREF jumping by
     # millivolts at the resistors' 30 C reference
     lines += alter_code_lines(code, vdd)
@@ -175,27 +180,30 @@ def held_analyses(setup, code, state):
         "  option temp=$temperature",
         "  op",
         "  let sweep_vref = v(vref)",
-        '  echo "sweep_point $temperature $&sweep_vref"',
+        "  let sweep_vos = v(xdut.va) - v(xdut.vb)",
+        '  echo "sweep_point $temperature $&sweep_vref $&sweep_vos"',
         "end",
         ".endc",
         ".end",
     ]
-    text = run_ngspice(folder, "calib_held", lines)
+    text = run_ngspice(setup["folder"], "calib_held", lines)
     names = [f"{prefix}_{node}" for prefix in ("trimmed", "mid") for node in ("va", "vb", "vref")]
     values = measure.read_figures(text, names)
     return values, sweep_points(text)
 
 
 def sweep_points(text):
-    """Temperature and VREF of each `sweep_point T V` line."""
-    points = re.findall(rf"^sweep_point\s+({measure.NUMBER})\s+({measure.NUMBER})\s*$", text,
+    """Temperature, VREF and VA - VB of each `sweep_point T VREF VOS` line."""
+    number = measure.NUMBER
+    points = re.findall(rf"^sweep_point\s+({number})\s+({number})\s+({number})\s*$", text,
                         re.MULTILINE)
     if len(points) != len(TEMPS):
         raise measure.MeasureError(f"TC sweep gave {len(points)} points, not {len(TEMPS)}")
     temps = [float(point[0]) for point in points]
     if temps != [float(t) for t in TEMPS]:
         raise measure.MeasureError(f"TC sweep temperatures {temps} are not {TEMPS}")
-    return {"temp": temps, "vref": [float(point[1]) for point in points]}
+    return {"temp": temps, "vref": [float(point[1]) for point in points],
+            "vos": [float(point[2]) for point in points]}
 
 
 def main():

@@ -1,7 +1,8 @@
 * power-up circuit of the startup deck and the calib bench: the IP with its load, supply ramp,
-* clock and logic. The including deck gives bgr_top and the d_cosim model 'calibration'.
+* clock and logic. The including deck gives bgr_top, the d_cosim model 'calibration' and
+* the parameter r_logic.
 * supply ramp, 10 us, through the bench supply's resistance
-Vsup vsrc 0 pwl(0 0 10u {vdd})
+Vsup vsrc 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 Rsup vsrc vdd 10
 Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top
 
@@ -20,11 +21,11 @@ Adut [clk_d rst_d cmp_d] [cal_d done_d t5_d t4_d t3_d t2_d t1_d t0_d] calibratio
 Aout [cal_d done_d t5_d t4_d t3_d t2_d t1_d t0_d] [cal_o done t5_o t4_o t3_o t2_o t1_o t0_o] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 
-* logic pins through 1k to the kit buffers in bgr_top
-Rcal cal_o cal 1k
-Rt5 t5_o trim5 1k
-Rt4 t4_o trim4 1k
-Rt3 t3_o trim3 1k
-Rt2 t2_o trim2 1k
-Rt1 t1_o trim1 1k
-Rt0 t0_o trim0 1k
+* logic pins through r_logic (1k) to the kit buffers in bgr_top
+Rcal cal_o cal {r_logic}
+Rt5 t5_o trim5 {r_logic}
+Rt4 t4_o trim4 {r_logic}
+Rt3 t3_o trim3 {r_logic}
+Rt2 t2_o trim2 {r_logic}
+Rt1 t1_o trim1 {r_logic}
+Rt0 t0_o trim0 {r_logic}

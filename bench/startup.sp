@@ -2,6 +2,7 @@ rasa-bandgap power-up: supply ramp, start-up, calibration by the SAR, loop close
 .include $ROOT/ip/bgr_top.spice
 .include $ROOT/bench/powerup.spice
 .model calibration d_cosim simulation="$ROOT/build/bgr_cal_cosim.so"
+.param r_logic=1k
 
 .control
 set num_threads=1

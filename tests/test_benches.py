@@ -100,20 +100,27 @@ def test_dac_points_missing_code_fails():
 
 
 def test_calib_sweep_points():
-    text = "\n".join(f"sweep_point {t} {1.236 + 1e-5 * t}" for t in calib.TEMPS)
+    text = "\n".join(f"sweep_point {t} {1.236 + 1e-5 * t} 2e-5" for t in calib.TEMPS)
     sweep = calib.sweep_points(text)
     assert sweep["temp"] == [float(t) for t in calib.TEMPS]
     assert sweep["vref"][-1] == pytest.approx(1.236 + 85e-5)
 
 
 def test_calib_sweep_missing_point_fails():
-    text = "\n".join(f"sweep_point {t} 1.236" for t in calib.TEMPS[:-1])
+    text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS[:-1])
     with pytest.raises(MeasureError):
         calib.sweep_points(text)
 
 
-def test_calib_held_code_levels():
-    lines = calib.held_code_lines(0b100101, VDD)
-    assert "Vt5 trim5 0 1.8" in lines
-    assert "Vt4 trim4 0 0" in lines
-    assert "Vt0 trim0 0 1.8" in lines
+def test_calib_held_code_levels(monkeypatch, tmp_path):
+    monkeypatch.setattr(calib, "common_lines", lambda setup: [])
+    setup = {"vdd": VDD}
+    held = calib.circuit_lines(setup, 0b100101)
+    assert "Vh5 h5 0 1.8" in held
+    assert "Vh4 h4 0 0" in held
+    assert "Vh0 h0 0 1.8" in held
+    assert ".param r_logic=1T r_held=1k" in held
+    # the calibration run has the same devices, with the held sources parked
+    free = calib.circuit_lines(setup)
+    assert ".param r_logic=1k r_held=1T" in free
+    assert len(free) == len(held)

@@ -1,0 +1,315 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from bench import measure
+from bench import model as bench_model
+from bench.measure import MeasureError
+from model import bgr_model as model
+from model.bgr_model import ModelError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+TEMPS = np.arange(0.0, 86.0, 5.0)
+
+
+def ideal_pnp(is0=1e-18, xti=3.0, eg=1.12):
+    return model.Pnp(n=1.0, is0=is0, xti=xti, eg=eg)
+
+
+def flat_resistor(r0=50e3):
+    return model.Resistor(r0=r0, tc1=0.0, tc2=0.0)
+
+
+# core equations
+
+def test_ideal_vref_hand_value():
+    # R1 = 50 kOhm: I = VT ln 8 / R1 = 1.075692 uA, VBE = VT ln(I / 1e-18) = 0.716562 V
+    loop = model.solve_loop(ideal_pnp(), flat_resistor(), 27.0)
+    assert loop["i1"] == pytest.approx(1.075692e-6, rel=1e-5)
+    assert loop["va"] == pytest.approx(0.716562, abs=1e-6)
+    assert loop["vref"] == pytest.approx(1.254408, abs=1e-6)
+
+
+def test_ptat_term_ideal_devices():
+    # (R2/R1) VT ln 8, 0.537846 V at 27 C, whatever the resistors' TC
+    unit = model.Resistor(r0=34.4e3, tc1=5e-4, tc2=1.2e-6)
+    assert model.ptat_term(ideal_pnp(), unit, 27.0) == pytest.approx(0.537846, abs=1e-6)
+    for temp in (0.0, 85.0):
+        expected = 10 * model.thermal_voltage(temp) * math.log(8)
+        assert model.ptat_term(ideal_pnp(), unit, temp) == pytest.approx(expected, rel=1e-9)
+
+
+def test_offset_gain_is_not_first_order():
+    # dVREF/dVos = -(G + a)(1 + (1 + a)/G) = -12.03 for G = 10, a = 1/ln 8, not -11
+    pnp, unit = ideal_pnp(), flat_resistor()
+    loops = model.solve_loop(pnp, unit, 27.0, np.array([-1e-4, 1e-4]))
+    slope = (loops["vref"][1] - loops["vref"][0]) / 2e-4
+    assert model.offset_gain() == pytest.approx(12.033, abs=1e-3)
+    assert -slope == pytest.approx(12.033, rel=2e-3)
+
+
+def test_offset_sign_and_branches():
+    # a positive VA - VB lowers VREF, and each branch obeys its own resistor
+    pnp, unit = ideal_pnp(), flat_resistor()
+    loop = model.solve_loop(pnp, unit, 27.0, 2e-3)
+    assert loop["vref"] < model.solve_loop(pnp, unit, 27.0)["vref"]
+    assert loop["va"] - loop["vb"] == pytest.approx(2e-3, abs=1e-12)
+    assert loop["vref"] - loop["va"] == pytest.approx(loop["i1"] * 10 * 50e3, rel=1e-9)
+    assert loop["vref"] - loop["vb"] == pytest.approx(loop["i2"] * 10 * 50e3, rel=1e-9)
+
+
+def test_closed_form_with_mismatch():
+    # VREF = VBE1 - Vos + (R2b/R1)(n VT ln(8 (IS2/IS1)(I1/I2)) - Vos), R2b = 0.99 x 10 units
+    pnp, unit = ideal_pnp(), flat_resistor()
+    loop = model.solve_loop(pnp, unit, 27.0, 1e-3, r2a=1.01, r2b=0.99, r1=1.02, q1=1.003,
+                            q2=0.998)
+    vt = model.thermal_voltage(27.0)
+    ratio = loop["i1"] / loop["i2"]
+    assert ratio == pytest.approx((0.99 * 500e3 - 1e-3 / loop["i2"]) / (1.01 * 500e3), rel=1e-12)
+    delta_vbe = vt * math.log(8 * 0.998 / 1.003 * ratio)
+    expected = loop["va"] - 1e-3 + 0.99 * 10 / 1.02 * (delta_vbe - 1e-3)
+    assert loop["vref"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_one_code_step_off_gives_about_four_and_a_half_mv():
+    pnp, unit = ideal_pnp(), flat_resistor()
+    lsb = 0.375e-3
+    vos_mid = -0.385e-3
+    code = int(model.sar_search(vos_mid, lsb))
+    right = model.solve_loop(pnp, unit, TEMPS, model.offset_at_code(vos_mid, code, lsb))
+    wrong = model.solve_loop(pnp, unit, TEMPS, model.offset_at_code(vos_mid, code + 1, lsb))
+    error = model.error_mv(wrong["vref"], right["vref"])
+    assert error == pytest.approx(lsb * 12.03 * 1e3, rel=0.02)
+    assert 4.3 < error < 4.7
+
+
+def test_box_tc_of_a_model_curve():
+    # With n = 1 and VBE0 + 10 VT0 ln 8 = EG the curve is EG + (1 - XTI) VT ln(T/T0):
+    # 1.226656 V at 0 C, 1.220000 V at 27 C, 1.203642 V at 85 C, so 221.93 ppm/C.
+    eg, xti = 1.22, 4.0
+    unit = flat_resistor()
+    vt0 = model.thermal_voltage(27.0)
+    current = vt0 * math.log(8) / 50e3
+    is0 = current * math.exp(-(eg - 10 * vt0 * math.log(8)) / vt0)
+    curve = model.solve_loop(ideal_pnp(is0=is0, xti=xti, eg=eg), unit, TEMPS)["vref"]
+    assert curve[0] == pytest.approx(1.226656, abs=1e-6)
+    assert curve[-1] == pytest.approx(1.203642, abs=1e-6)
+    assert measure.box_tc_ppm(TEMPS, curve) == pytest.approx(221.93, abs=0.05)
+
+
+def test_error_is_a_magnitude_and_worst_after_abs():
+    # model 2 mV below the transistors
+    assert model.error_mv([1.2300], [1.2320]) == pytest.approx(2.0, abs=1e-9)
+    assert model.error_mv([1.2330, 1.2370], [1.2360, 1.2369]) == pytest.approx(3.0, abs=1e-9)
+    assert model.error_mv([1.2370, 1.2330], [1.2369, 1.2360]) == pytest.approx(3.0, abs=1e-9)
+    assert model.error_mv([1.2361, 1.2364], [1.2360, 1.2360]) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(ModelError):
+        model.error_mv([1.23, 1.24], [1.23])
+    with pytest.raises(ModelError):
+        model.error_mv([1.23, float("nan")], [1.23, 1.24])
+
+
+# block fits
+
+def fake_pnp_points(pnp, temps=(0.0, 27.0, 85.0), currents=(0.15e-6, 0.5e-6, 2e-6)):
+    temps_grid = np.repeat(temps, len(currents))
+    currents_grid = np.tile(currents, len(temps))
+    return temps_grid, currents_grid, pnp.vbe(currents_grid, temps_grid)
+
+
+def test_pnp_fit_recovers_its_parameters():
+    truth = model.Pnp(n=1.012, is0=5.3e-18, xti=5.5, eg=1.111, dn=1.6e-5)
+    fitted, residual = model.fit_pnp(*fake_pnp_points(truth))
+    assert residual < 1e-9
+    assert fitted.n == pytest.approx(1.012, rel=1e-6)
+    assert fitted.dn == pytest.approx(1.6e-5, rel=1e-4)
+    assert fitted.is0 == pytest.approx(5.3e-18, rel=1e-4)
+    assert fitted.xti == pytest.approx(5.5, rel=1e-4)
+    assert fitted.eg == pytest.approx(1.111, rel=1e-6)
+
+
+def test_pnp_fit_refuses_bad_data():
+    temps, currents, vbe = fake_pnp_points(ideal_pnp())
+    with pytest.raises(ModelError):
+        model.fit_pnp(temps[:6], currents[:6], vbe[:6])        # two temperatures
+    with pytest.raises(ModelError):
+        model.fit_pnp(temps, currents, np.where(vbe > 0.7, np.nan, vbe))
+    with pytest.raises(ModelError):
+        model.fit_pnp(temps, currents, vbe[:-1])
+    with pytest.raises(ModelError):
+        model.fit_pnp(temps, currents, -vbe)                    # reversed junction
+
+
+def test_resistor_fit_known_answer_and_refusals():
+    unit = model.fit_resistor([0.0, 27.0, 85.0], [34000.0, 34436.0, 35577.0])
+    assert unit.resistance(27.0) == pytest.approx(34436.0, rel=1e-12)
+    assert unit.resistance(85.0) == pytest.approx(35577.0, rel=1e-12)
+    assert unit.tc1 > 0
+    with pytest.raises(ModelError):
+        model.fit_resistor([0.0, 85.0], [34000.0, 35577.0])
+    with pytest.raises(ModelError):
+        model.fit_resistor([0.0, 27.0, 85.0], [34000.0, -1.0, 35577.0])
+
+
+def test_block_runs_from_a_file():
+    blocks = bench_model.read_blocks(CASES / "model_blocks_tt.dat")
+    pnp, unit, residual = bench_model.block_models(blocks)
+    assert unit.resistance(27.0) == pytest.approx(34436.0, abs=1.0)
+    assert 1.0 < pnp.n < 1.03
+    assert 1.05 < pnp.eg < 1.2
+    assert residual < 50e-6
+    assert 10 < bench_model.beta_at(blocks, 27.0) < 20
+
+
+@pytest.mark.parametrize("name", ["model_blocks_short.dat", "model_blocks_garbled.dat",
+                                  "model_blocks_absent.dat"])
+def test_block_runs_missing_or_garbled_fail(name):
+    with pytest.raises(MeasureError):
+        bench_model.block_models(bench_model.read_blocks(CASES / name))
+
+
+def test_block_runs_with_nan_fail(tmp_path):
+    rows = (CASES / "model_blocks_tt.dat").read_text().splitlines()
+    values = rows[1].split()
+    values[5] = "nan"
+    path = tmp_path / "blocks.dat"
+    path.write_text("\n".join([rows[0], " ".join(values), rows[2]]) + "\n")
+    with pytest.raises(MeasureError):
+        bench_model.read_blocks(path)
+
+
+def test_silent_resistors_fail_the_noise_check():
+    # 34.4 kOhm at 27 C: 23.87 nV/rtHz
+    assert bench_model.resistor_noise_check(23.87e-9, 34.4e3, 27.0) == pytest.approx(1, abs=1e-3)
+    with pytest.raises(MeasureError):
+        bench_model.resistor_noise_check(0.0, 34.4e3, 27.0)
+    with pytest.raises(MeasureError):
+        bench_model.resistor_noise_check(2 * 23.87e-9, 34.4e3, 27.0)
+
+
+# trim DAC and search
+
+def test_ideal_dac_steps_one_lsb():
+    codes = np.arange(model.CODES)
+    shifts = model.trim_shift(codes, 0.4e-3) - model.trim_shift(np.full(64, 32), 0.4e-3)
+    assert np.allclose(shifts, (codes - 32) * 0.4e-3, atol=1e-15)
+
+
+def test_dac_unit_error_moves_its_own_bit():
+    errors = np.zeros(model.CODES - 1)
+    errors[0] = 0.1                                  # the single unit of bit 0
+    step = model.trim_shift(1, 1.0, errors) - model.trim_shift(0, 1.0, errors)
+    assert step == pytest.approx(1.1, abs=1e-12)
+    carry = model.trim_shift(32, 1.0, errors) - model.trim_shift(31, 1.0, errors)
+    assert carry == pytest.approx(0.9, abs=1e-12)
+
+
+@pytest.mark.parametrize("vos_lsb, code, residual_lsb", [
+    (0.0, 32, 0.0), (0.6, 33, -0.4), (-0.6, 31, 0.4), (0.4, 32, 0.4), (-0.4, 32, -0.4),
+    (5.2, 37, 0.2), (-12.7, 19, 0.3), (40.0, 63, 9.0), (-40.0, 0, -8.0),
+])
+def test_search_rounds_to_the_nearest_code(vos_lsb, code, residual_lsb):
+    lsb = 0.4e-3
+    found = int(model.sar_search(vos_lsb * lsb, lsb))
+    assert found == code
+    residual = model.offset_at_code(vos_lsb * lsb, found, lsb)
+    assert residual == pytest.approx(residual_lsb * lsb, abs=1e-12)
+
+
+def test_search_of_the_typical_corner():
+    # transistors at tt: VA - VB = -0.385 mV at mid code, 0.4162 mV a step, code 31
+    assert int(model.sar_search(-0.385e-3, 0.4162e-3)) == 31
+
+
+def test_search_residual_stays_within_half_an_lsb():
+    lsb = 0.4e-3
+    offsets = np.linspace(-12e-3, 12e-3, 2001)
+    codes = model.sar_search(offsets, lsb)
+    residual = model.offset_at_code(offsets, codes, lsb)
+    assert np.max(np.abs(residual)) <= lsb / 2 + 1e-12
+    assert np.all(np.diff(codes) >= 0)
+
+
+# mismatch
+
+def test_vth_and_resistor_sigmas():
+    assert model.vth_sigma("nfet_01v8_lvt", 20, 2) == pytest.approx(0.8627e-3, rel=1e-3)
+    assert model.resistor_sigma(0.69, 72, 34436.0) == pytest.approx(3.025e-3, rel=1e-3)
+
+
+def test_pnp_scale_follows_the_kit_reference():
+    assert model.pnp_scale(np.zeros((1, 8)), np.zeros((1, 8)), 0.0, 1.0, 14.0) == 1.0
+    at_reference = model.pnp_scale(np.full((1, 1), 0.01), np.zeros((1, 1)), 30.0, 1.0, 14.0)
+    assert at_reference == pytest.approx(1.01, rel=1e-12)
+    hot = model.pnp_scale(np.full((1, 1), 0.01), np.zeros((1, 1)), 85.0, 1.0, 14.0)
+    assert hot > at_reference
+    # BF 2 % high with BF = 14: the emitter-referred IS falls by 0.02/15
+    beta = model.pnp_scale(np.zeros((1, 1)), np.full((1, 1), 0.02), 30.0, 1.0, 14.0)
+    assert beta == pytest.approx(1 - 0.02 / 15, rel=1e-12)
+
+
+def test_quantisation_alone_gives_a_uniform_residual():
+    lsb = 0.4e-3
+    sigmas = model.Sigmas(offset_v=2e-3, resistor=0, pnp_is=0, pnp_bf=0, dac_unit=0, dac_half=0)
+    parts = model.calibrated_parts(ideal_pnp(), flat_resistor(), 27.0, sigmas, 0.0, lsb, 14.0)
+    assert np.max(np.abs(parts["residual"])) <= lsb / 2 + 1e-12
+    assert np.std(parts["residual"]) == pytest.approx(lsb / math.sqrt(12), rel=0.08)
+    # 3 x 12.03 x LSB/sqrt(12) over 1.254 V
+    spread = model.spread_3sigma_pct(parts["vref"])
+    assert spread == pytest.approx(3 * 12.03 * lsb / math.sqrt(12) / 1.2544 * 100, rel=0.08)
+
+
+def test_draws_repeat_with_the_seed():
+    sigmas = model.Sigmas(2e-3, 3e-3, 2e-3, 2.5e-2, 2e-2, 1.4e-2)
+    first = model.calibrated_parts(ideal_pnp(), flat_resistor(), 27.0, sigmas, 0.0, 4e-4, 14.0)
+    second = model.calibrated_parts(ideal_pnp(), flat_resistor(), 27.0, sigmas, 0.0, 4e-4, 14.0)
+    assert np.array_equal(first["vref"], second["vref"])
+    assert first["vref"].size == 1000
+
+
+def test_spread_known_answer():
+    # sample sigma of (1.0, 1.2) is 0.141421, 3 sigma over the mean 1.1 is 38.57 %
+    assert model.spread_3sigma_pct([1.0, 1.2]) == pytest.approx(38.5695, abs=1e-3)
+    with pytest.raises(ModelError):
+        model.spread_3sigma_pct([1.2])
+
+
+def test_size_reader():
+    assert bench_model.device_size(CASES / "model_sizes.spice", "XM1") == ("nfet_01v8_lvt", 20, 2)
+    assert bench_model.device_size(CASES / "model_sizes.spice", "XM3") == ("pfet_01v8", 20, 2)
+    with pytest.raises(MeasureError):
+        bench_model.device_size(CASES / "model_sizes.spice", "XBAD")
+    with pytest.raises(MeasureError):
+        bench_model.device_size(CASES / "model_sizes.spice", "XM9")
+
+
+def test_gm_over_id_table_row():
+    # nfet_01v8_lvt, L = 2, VGS = 0.15 V row: 2.9092e-11 A/um, gm/ID 31.09
+    assert bench_model.gm_over_id("nfet_01v8_lvt", 2, 2.9092e-11) == pytest.approx(31.09, abs=1e-6)
+    with pytest.raises(MeasureError):
+        bench_model.gm_over_id("nfet_01v8_lvt", 2, 1.0)
+
+
+# noise
+
+def test_noise_white_and_flicker_known_answers():
+    freq = np.logspace(-1, 1, 41)
+    # 100 nV/rtHz flat over 9.9 Hz: 0.31464 uV
+    flat = model.noise_estimate_uvrms(freq, np.full(freq.size, 100e-9))
+    assert flat == pytest.approx(0.31464, abs=1e-5)
+    # 1 uV/rtHz at 1 Hz falling as 1/sqrt(f): sqrt(1e-12 ln 100) = 2.146 uV
+    flicker = model.noise_estimate_uvrms(freq, 1e-6 / np.sqrt(freq))
+    assert flicker == pytest.approx(2.146, rel=5e-3)
+
+
+def test_noise_refuses_a_short_or_bad_sweep():
+    freq = np.logspace(0, 1, 21)
+    with pytest.raises(ModelError):
+        model.noise_estimate_uvrms(freq, np.full(freq.size, 1e-7))
+    freq = np.logspace(-1, 1, 41)
+    with pytest.raises(ModelError):
+        model.noise_estimate_uvrms(freq, np.full(freq.size, -1e-7))
+    with pytest.raises(ModelError):
+        model.noise_estimate_uvrms(freq[::-1], np.full(freq.size, 1e-7))
