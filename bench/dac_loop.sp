@@ -3,13 +3,13 @@ trim DAC in the closed loop: VA - VB at every code
 Vsup vdd 0 {vdd}
 
 * logic pins through 1 kOhm, levels set by parameters
-.param level5=0 level4=0 level3=0 level2=0 level1=0 level0=0
-Vt5 t5 0 {level5}
-Vt4 t4 0 {level4}
-Vt3 t3 0 {level3}
-Vt2 t2 0 {level2}
-Vt1 t1 0 {level1}
-Vt0 t0 0 {level0}
+.param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+Vt5 t5 0 {bit5*vdd}
+Vt4 t4 0 {bit4*vdd}
+Vt3 t3 0 {bit3*vdd}
+Vt2 t2 0 {bit2*vdd}
+Vt1 t1 0 {bit1*vdd}
+Vt0 t0 0 {bit0*vdd}
 Rt5 t5 trim5 1k
 Rt4 t4 trim4 1k
 Rt3 t3 trim3 1k
@@ -28,9 +28,9 @@ Xcore vref va vb 0 bgr_core
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * Each code is solved in a freshly parsed circuit (alterparam, then reset) from the loop nodes
-* of the code before, because an op that starts far off fails its gmin steps at the tight
-* tolerances and ngspice's transient fallback can accept a false solution. The first code starts
-* from an op at the default tolerances.
+* of its neighbour, because an op that starts far off fails its gmin steps at the tight
+* tolerances and ngspice's transient fallback can accept a false solution. We start at mid code
+* from typical values, go up to 63, and come back down from 31 to 0 starting at mid code's state.
 .param ns_vref=1.236 ns_va=0.7 ns_vb=0.7 ns_idac=0.45 ns_kick=0.5 ns_tail_ref=0.6
 .param ns_out_ref=0.7 ns_out1=0.6 ns_diode=0.6 ns_tail=0.2 ns_out=1.236
 .nodeset v(vref)={ns_vref} v(va)={ns_va} v(vb)={ns_vb} v(por_n)={vdd} v(idac)={ns_idac}
@@ -42,66 +42,84 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 
 * accumulators in the constant plot, so that every op below reaches them
-let supply = 0
-let code = 0
+let step = 0
+let code = 32
+let bit = 0
 let tries = 0
 let solved = 0
 let op_retries = 0
-let level = 0
-let good_vref = 0
-let good_va = 0
-let good_vb = 0
-let good_idac = 0
-let good_kick = 0
-let good_tail_ref = 0
-let good_out_ref = 0
-let good_out1 = 0
-let good_diode = 0
-let good_tail = 0
-let good_out = 0
 let point_vref = 0
 let point_offset = 0
-op
-let supply = v(vdd)
-let good_vref = v(vref)
-let good_va = v(va)
-let good_vb = v(vb)
-let good_idac = v(idac)
-let good_kick = v(kick)
-let good_tail_ref = v(ibias_tail)
-let good_out_ref = v(ibias_out)
-let good_out1 = v(xamp.out1)
-let good_diode = v(xamp.diode)
-let good_tail = v(xamp.tail)
-let good_out = v(xamp.out)
+let good_vref = -1
+let mid_vref = -1
+let good_va = -1
+let mid_va = -1
+let good_vb = -1
+let mid_vb = -1
+let good_idac = -1
+let mid_idac = -1
+let good_kick = -1
+let mid_kick = -1
+let good_tail_ref = -1
+let mid_tail_ref = -1
+let good_out_ref = -1
+let mid_out_ref = -1
+let good_out1 = -1
+let mid_out1 = -1
+let good_diode = -1
+let mid_diode = -1
+let good_tail = -1
+let mid_tail = -1
+let good_out = -1
+let mid_out = -1
 
-while code < 64
-  let level = supply*(floor(code/32) - 2*floor(code/64))
-  alterparam level5 = $&level
-  let level = supply*(floor(code/16) - 2*floor(code/32))
-  alterparam level4 = $&level
-  let level = supply*(floor(code/8) - 2*floor(code/16))
-  alterparam level3 = $&level
-  let level = supply*(floor(code/4) - 2*floor(code/8))
-  alterparam level2 = $&level
-  let level = supply*(floor(code/2) - 2*floor(code/4))
-  alterparam level1 = $&level
-  let level = supply*(code - 2*floor(code/2))
-  alterparam level0 = $&level
+while step < 64
+  if step < 32
+    let code = 32 + step
+  else
+    let code = 63 - step
+  end
+  if step = 32
+    let good_vref = mid_vref
+    let good_va = mid_va
+    let good_vb = mid_vb
+    let good_idac = mid_idac
+    let good_kick = mid_kick
+    let good_tail_ref = mid_tail_ref
+    let good_out_ref = mid_out_ref
+    let good_out1 = mid_out1
+    let good_diode = mid_diode
+    let good_tail = mid_tail
+    let good_out = mid_out
+  end
+  let bit = floor(code/32) - 2*floor(code/64)
+  alterparam bit5 = $&bit
+  let bit = floor(code/16) - 2*floor(code/32)
+  alterparam bit4 = $&bit
+  let bit = floor(code/8) - 2*floor(code/16)
+  alterparam bit3 = $&bit
+  let bit = floor(code/4) - 2*floor(code/8)
+  alterparam bit2 = $&bit
+  let bit = floor(code/2) - 2*floor(code/4)
+  alterparam bit1 = $&bit
+  let bit = floor(code/1) - 2*floor(code/2)
+  alterparam bit0 = $&bit
   let tries = 0
   let solved = 0
   while solved = 0
-    alterparam ns_vref = $&good_vref
-    alterparam ns_va = $&good_va
-    alterparam ns_vb = $&good_vb
-    alterparam ns_idac = $&good_idac
-    alterparam ns_kick = $&good_kick
-    alterparam ns_tail_ref = $&good_tail_ref
-    alterparam ns_out_ref = $&good_out_ref
-    alterparam ns_out1 = $&good_out1
-    alterparam ns_diode = $&good_diode
-    alterparam ns_tail = $&good_tail
-    alterparam ns_out = $&good_out
+    if good_vref gt 0
+      alterparam ns_vref = $&good_vref
+      alterparam ns_va = $&good_va
+      alterparam ns_vb = $&good_vb
+      alterparam ns_idac = $&good_idac
+      alterparam ns_kick = $&good_kick
+      alterparam ns_tail_ref = $&good_tail_ref
+      alterparam ns_out_ref = $&good_out_ref
+      alterparam ns_out1 = $&good_out1
+      alterparam ns_diode = $&good_diode
+      alterparam ns_tail = $&good_tail
+      alterparam ns_out = $&good_out
+    end
     reset
     * sub-millivolt offsets need a reltol far below the default
     option reltol=1e-6 vntol=1e-9
@@ -128,10 +146,23 @@ while code < 64
   let good_diode = v(xamp.diode)
   let good_tail = v(xamp.tail)
   let good_out = v(xamp.out)
+  if step = 0
+    let mid_vref = v(vref)
+    let mid_va = v(va)
+    let mid_vb = v(vb)
+    let mid_idac = v(idac)
+    let mid_kick = v(kick)
+    let mid_tail_ref = v(ibias_tail)
+    let mid_out_ref = v(ibias_out)
+    let mid_out1 = v(xamp.out1)
+    let mid_diode = v(xamp.diode)
+    let mid_tail = v(xamp.tail)
+    let mid_out = v(xamp.out)
+  end
   let point_vref = v(vref)
   let point_offset = v(va) - v(vb)
   echo "dac_point $&code $&point_vref $&point_offset"
-  let code = code + 1
+  let step = step + 1
 end
 echo "op_retries = $&op_retries"
 .endc

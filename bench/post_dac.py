@@ -14,13 +14,14 @@ LIVE_VREF = 0.9
 
 
 def dac_points(text, names):
-    """Values of `dac_point CODE VALUE...` lines, one line for every code in order."""
+    """Values of `dac_point CODE VALUE...` lines, one line for every code, in code order."""
     number = measure.NUMBER
     pattern = rf"^dac_point\s+({number})" + rf"\s+({number})" * len(names) + r"\s*$"
     rows = re.findall(pattern, text, re.MULTILINE)
+    rows.sort(key=lambda row: float(row[0]))
     codes = [int(float(row[0])) for row in rows]
     if codes != list(range(CODES)):
-        raise measure.MeasureError(f"dac_point lines for codes {codes}, not 0 to {CODES - 1}")
+        raise measure.MeasureError(f"dac_point lines for codes {codes}, not each of 0 to {CODES - 1} once")
     columns = list(zip(*[[float(value) for value in row[1:]] for row in rows]))
     return dict(zip(names, columns))
 

@@ -35,8 +35,12 @@ not built yet, the finding is also on ``signoff/pending``.
      - A model that re-decides the trim code picks the neighbouring code in 25 to 50 % of
        corners, about 4.5 mV at VREF against a 1.5 mV row.
      - blocks a row
-     - The model bench calibrates the transistors first and holds that code in both.
-     - ``model`` bench, not built yet (pending).
+     - The model bench calibrates the transistors first and holds that code in both, and
+       its offset term is the closed-loop VA - VB at that code over temperature.
+     - ``model`` bench, row ``model_agreement``; it prints the model's own code beside the
+       transistors' code. ``tests/test_model.py`` forces the model one code off and expects an
+       error of about one step at VREF. The planted fault ``q2_unit_dropped`` must fail
+       ``model_agreement``.
    * - R4
      - A dead core (VREF = VA = VB = 0) or a stall near 0.3 V gives VA - VB near zero and
        passes the offset rows.
@@ -71,7 +75,9 @@ not built yet, the finding is also on ``signoff/pending``.
    * - R9
      - The plan's offset gain (11.6) and VREF would have put VREF near 1.265 V.
      - would fail the VREF rows
-     - R2/R1 = 10 of whole unit segments, VREF 1.236 V at tt.
+     - R2/R1 = 10 of whole unit segments, VREF 1.236 V at tt. The exact offset gain of the
+       loop is (G + a)(1 + (1 + a)/G) with G = R2/R1 and a = 1/ln 8, 12.0 rather than the
+       first-order 11, and the model and transistors agree on it (12.04 and 12.05 at tt).
      - ``startup`` bench, rows ``vref_typical`` and ``vref``.
    * - S1
      - A signed VA - VB of -3 mV passes a max-only 0.5 mV row while VREF moves by 33 mV.

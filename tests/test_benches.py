@@ -124,3 +124,15 @@ def test_calib_held_code_levels(monkeypatch, tmp_path):
     free = calib.circuit_lines(setup)
     assert ".param r_logic=1k r_held=1T" in free
     assert len(free) == len(held)
+
+
+def test_dac_points_any_order_but_each_code_once():
+    rows = [(1.2, 10e-3 - code * 0.4e-3) for code in range(64)]
+    text = dac_text(rows, 2)
+    lines = text.splitlines()
+    shuffled = "\n".join(lines[:2] + lines[34:] + lines[2:34])
+    points = post_dac.dac_points(shuffled, ["vref", "offset"])
+    assert points["offset"][0] == pytest.approx(10e-3)
+    assert points["offset"][63] == pytest.approx(10e-3 - 63 * 0.4e-3)
+    with pytest.raises(MeasureError):
+        post_dac.dac_points(text + "\ndac_point 5 1.2 0.0", ["vref", "offset"])
