@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid test check signoff typical clean
+.PHONY: all gmid test check signoff typical crossings clean
 
 all: cosim
 
@@ -34,3 +34,11 @@ check: all
 
 clean:
 	rm -rf build spec
+
+# once before the corners count as closed: the shortest benches at the crossings of the ranges
+CROSSING_BENCHES := startup startup_loop psrr dac opamp_ac bias startup_block
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_reslow ss_hot_reslow ff_hot_reshigh ff_cold_reshigh
+crossings: cosim
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner | head -n 1; \
+	done; done
