@@ -1,0 +1,81 @@
+"""Datasheet plots from the runs of `signoff run signoff/bandgap.toml` in build/signoff/bandgap."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import calib, measure  # noqa: E402
+from bench.post_startup import WAVES  # noqa: E402
+
+RUNS = ROOT / "build/signoff/bandgap/spec"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def vref_against_temperature(axes):
+    for corner in CORNERS:
+        text = (RUNS / f"calib/{corner}_temp_27/calib_held.log").read_text()
+        sweep = calib.sweep_points(text)
+        tc = measure.box_tc_ppm(sweep["temp"], sweep["vref"])
+        axes.plot(sweep["temp"], [v * 1e3 for v in sweep["vref"]], marker="o", markersize=3,
+                  label=f"{corner}, {tc:.0f} ppm/C")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF, calibrated at 27 C, code held")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+
+
+def power_up(axes):
+    data = measure.read_wrdata(RUNS / "startup/tt/startup.dat", WAVES)
+    time = data["scale"] * 1e6
+    axes.plot(time, data["vref"], label="VREF")
+    axes.plot(time, data["por_n"], label="por_n", alpha=0.7)
+    axes.plot(time, data["cal"], label="cal", alpha=0.7)
+    axes.set_xlabel("time (us), supply ramp 0 to 10 us")
+    axes.set_ylabel("V")
+    axes.set_title("power-up at tt, 1.8 V, 27 C")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right")
+
+
+def offsets(axes):
+    before, after = [], []
+    for corner in CORNERS:
+        for folder in sorted(RUNS.glob(f"calib/{corner}_sample_*")):
+            text = (folder / "command.log").read_text()
+            values = measure.read_figures(text, ["vos_untrimmed_mv", "vos_residual_signed_mv"])
+            mid = re.search(r"mid_va = (\S+)\s+mid_vb = (\S+)",
+                            (folder / "calib_held.log").read_text(), re.MULTILINE)
+            signed = (float(mid.group(1)) - float(mid.group(2))) * 1e3 if mid else None
+            before.append(signed if signed is not None else values["vos_untrimmed_mv"])
+            after.append(values["vos_residual_signed_mv"])
+    axes.scatter(before, after, s=14)
+    axes.axhline(0.5, color="red", linewidth=0.8)
+    axes.axhline(-0.5, color="red", linewidth=0.8)
+    axes.set_xlabel("VA - VB at mid code (mV)")
+    axes.set_ylabel("VA - VB after calibration (mV)")
+    axes.set_title(f"offset, {len(after)} mismatch seeds at tt, ss_cold, ff_hot")
+    axes.grid(True, alpha=0.3)
+
+
+def main():
+    for name, draw, size in (("vref_temperature", vref_against_temperature, (6, 4)),
+                             ("powerup", power_up, (7, 4)),
+                             ("offset_seeds", offsets, (6, 4))):
+        figure, axes = plt.subplots(figsize=size)
+        draw(axes)
+        figure.tight_layout()
+        figure.savefig(ROOT / "doc" / f"{name}.png", dpi=90)
+        plt.close(figure)
+
+
+if __name__ == "__main__":
+    main()
