@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bench import measure  # noqa: E402
 
 RAMP_END = 10e-6
+CLOSE_WINDOW = 10e-6
 WAVES = ["vref", "por_n", "done", "cal", "isup", "trim5", "trim4", "trim3", "trim2",
          "trim1", "trim0"]
 
@@ -32,12 +33,14 @@ def power_up_figures(data, vdd, window=(220e-6, 260e-6)):
     vref_settled = measure.settle_time(time, vref, 0.01)
     settle = max(done_edges[0], vref_settled) - RAMP_END
     idd = -measure.window_mean(time, data["isup"], *window)
+    closing = (time >= done_edges[0]) & (time <= done_edges[0] + CLOSE_WINDOW)
     return {
         "settle_us": settle * 1e6,
         "vref_v": float(vref[time >= window[0]].mean()),
         "idd_ua": idd * 1e6,
         "por_edges": len(measure.rising_edges(time, data["por_n"], 0.3 * vdd, 0.7 * vdd)),
         "done_us": (done_edges[0] - RAMP_END) * 1e6,
+        "vref_close_min_v": float(vref[closing].min()),
         "code": code_at_end(data, vdd),
     }
 

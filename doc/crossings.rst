@@ -117,5 +117,5 @@ sign-off corners and are recorded here rather than as rows:
 - With fast devices at 0 C and 1.89 V, a 1 us dip of VREF to 0.3 V pulls por_n down to 0.93 V,
   about half the supply, because the reset filter is sized to ignore dips shorter than about
   1 us and this one sits at that edge. The 0.3 us dips leave por_n at the rail, and the
-  loop-close transient steps VREF up rather than down, so no such dip occurs in the power-up
-  runs.
+  loop-close transient in the power-up runs dips VREF by about 75 mV for well under a
+  microsecond, to 1.16 V, far above the 0.8 V engage level (row ``startup_close_dip``).

@@ -35,4 +35,12 @@ XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
+
+* wire estimate, mirror gate line and the output lines to the op-amp
+Cwk kick vss 10f
+Cwg ng vss 5f
+Cwn ns vss 5f
+Cwt ibias_tail vss 10f
+Cwo ibias_out vss 10f
+Cwd idac vss 10f
 .ends bgr_bias

@@ -77,4 +77,13 @@ XC10 dsource cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XC11 decide cal_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xibuf decide vss vss vdd vdd decide_n sky130_fd_sc_hd__inv_1
 Xobuf decide_n vss vss vdd vdd cmp sky130_fd_sc_hd__inv_1
+
+* wire estimate, about 0.1 fF/um of metal over a 100 um block
+Cwo1 out1 vss 10f
+Cwd diode vss 10f
+Cwt tail vss 5f
+Cwm inm vss 5f
+Cwo out vss 10f
+Cwc cctop vss 5f
+Cws ccsw vss 5f
 .ends bgr_opamp

@@ -49,4 +49,8 @@ XCF2 vss filt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * reset output
 Xinv3 filt vss vss vdd vdd filt_n sky130_fd_sc_hd__inv_1
 Xinv4 filt_n vss vss vdd vdd por_n sky130_fd_sc_hd__inv_1
+
+* wire estimate
+Cws sense vss 3f
+Cwf filt vss 3f
 .ends bgr_startup

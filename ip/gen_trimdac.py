@@ -47,6 +47,11 @@ def netlist():
         "XH half idac vss vss %s %s" % (NFET, HALF),
         "XSOH out1 cal_n half vss %s %s" % (NFET, SWITCH),
         "XSDH diode cal half vss %s %s" % (NFET, SWITCH),
+        "",
+        "* wire estimate, two buses along a row of 64 units and the gate line",
+        "Cwo out1 vss 30f",
+        "Cwd diode vss 30f",
+        "Cwi idac vss 20f",
         ".ends bgr_trimdac",
     ]
     return "\n".join(lines) + "\n"

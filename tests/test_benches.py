@@ -32,6 +32,15 @@ def test_power_up_known_answer():
     assert figures["vref_v"] == pytest.approx(1.236, abs=1e-6)
     assert figures["por_edges"] == 1
     assert figures["code"] == 41
+    # the close step goes up by 2 percent, so the lowest VREF after close is the final value
+    assert figures["vref_close_min_v"] == pytest.approx(1.236, abs=1e-4)
+
+
+def test_power_up_close_dip():
+    data = power_up_record()
+    time = data["scale"]
+    data["vref"] = np.where((time > 105.5e-6) & (time < 106e-6), 0.7, data["vref"])
+    assert post_startup.power_up_figures(data, VDD)["vref_close_min_v"] == pytest.approx(0.7)
 
 
 def test_power_up_code_bit_order():
