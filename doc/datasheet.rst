@@ -6,7 +6,7 @@ of a wearable biopotential monitor. It needs no production trim: at every power-
 amplifier is calibrated against its own offset by a 6-bit successive-approximation search, and the
 code is held until the next power-up.
 
-Every figure on this page comes from ``signoff run signoff/bandgap.toml`` on commit 698355a
+Every figure on this page comes from ``signoff run signoff/bandgap.toml`` on commit f3a5998
 (2026-12-25) with schematic netlists, unless it names another run. No block is drawn yet, so no
 figure is from an extracted layout. The model figures come from ``model/bgr_model.py`` with
 parameters taken from block runs at the same corner.
@@ -44,6 +44,10 @@ the nearest code instead of truncating.
      - 95.1
      - 95.1
      - 95.1
+   * - lowest VREF in the 10 us after the loop closes (V)
+     - 1.164
+     - 1.164
+     - 1.158
    * - with cal held low, VREF within 1 % through the start-up circuit alone (us)
      - 1.6
      - 3.1
@@ -143,19 +147,19 @@ ff_hot (ff, 1.89 V, 85 C, low). Offsets are the magnitude of VA - VB in the clos
      -
    * - loop phase margin, 2 pF (deg)
      - 55
-     - 89.3
-     - 89.5
-     - 89.0
+     - 89.2
+     - 89.4
+     - 88.9
    * - loop crossover (kHz)
      -
      - 370
-     - 289
-     - 481
+     - 288
+     - 480
    * - PSRR at 1 kHz (dB)
      - 40
      - 51.2
-     - 49.3
-     - 53.0
+     - 49.2
+     - 52.9
    * - supply current after calibration (uA)
      - 40 at tt
      - 25.5

@@ -38,7 +38,7 @@ Supply 1.71 to 1.89 V, 0 to 85 C, a 100 kHz clock and a 10 us supply ramp from t
 
 ## Results
 
-Figures from `signoff run signoff/bandgap.toml` (the command CI runs) on commit 698355a,
+Figures from `signoff run signoff/bandgap.toml` (the command CI runs) on commit f3a5998,
 2026-12-25, verdict SIGNOFF PASS. Every analog block is a schematic netlist with estimated wire
 loads. Nothing is drawn or extracted yet, so each row is met on the schematic only, although the
 specification asks for the phase margin with the extracted op-amp. The drawn op-amp stays on
@@ -56,9 +56,9 @@ from `.noise`.
 | op-amp input offset before trim, 5 seeds at slow and fast | no limit | 2.491 | mV | ss_cold sample 1 | 0.01 | 2.491 | measured on the schematic (stretch) |
 | VREF box-method TC over 0 to 85 C, nominal devices | at most 60 | 14.841 | ppm/C | ss_cold temp=27 | 14.581 | 14.841 | met on the schematic |
 | VREF box-method TC over 0 to 85 C, worst of 20 mismatch seeds | at most 100 | 92.239 | ppm/C | tt sample 7 | 14.591 | 92.239 | met on the schematic (stretch) |
-| bandgap loop phase margin, 2 pF on VREF | at least 55 | 89.04 | deg | ff_hot | 89.04 | 89.49 | met on the schematic |
-| VREF supply rejection at 1 kHz | at least 40 | 49.25 | dB | ss_cold | 49.25 | 52.97 | met on the schematic |
-| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 95.15 | us | ss_cold | 95.088 | 95.15 | met on the schematic |
+| bandgap loop phase margin, 2 pF on VREF | at least 55 | 88.9 | deg | ff_hot | 88.9 | 89.39 | met on the schematic |
+| VREF supply rejection at 1 kHz | at least 40 | 49.2 | dB | ss_cold | 49.2 | 52.92 | met on the schematic |
+| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 95.151 | us | ss_cold | 95.104 | 95.151 | met on the schematic |
 | supply current after calibration, 1.8 V and 27 C | at most 40 | 25.495 | uA | tt | 25.495 | 25.495 | met on the schematic |
 | model against transistors, worst VREF difference over 0 to 85 C | at most 1.5 | 0.21129 | mV | ff_hot | 0.14214 | 0.21129 | met on the schematic |
 | calibrated VREF 3-sigma from the model, mismatch only, 1000 draws | at most 0.5 | 0.79214 | % | ff_hot | 0.54053 | 0.79214 | missed on the schematic (stretch) |
@@ -68,9 +68,10 @@ from `.noise`.
 | worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 4998.9 | ns | tt | 4998.9 | 4998.9 | met |
 | worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.3107 | ns | tt | 0.3107 | 0.3107 | met |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| cal held low, mid code: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.0617 | us | ss_cold | 0.43567 | 3.0617 | met on the schematic |
+| cal held low, mid code: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.0563 | us | ss_cold | 0.40641 | 3.0563 | met on the schematic |
 | cal held low: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | power-up with the logic: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| lowest VREF in the 10 us after the loop closes, above the start-up release level | at least 0.9 | 1.1575 | V | ff_hot | 1.1575 | 1.1642 | met on the schematic |
 | start-up with bias and core, cal high: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | start-up circuit current once released, VREF at 1.235 V | at most 0.5 | 0.17375 | uA | ff_hot | 0.10287 | 0.17375 | met on the schematic |
 | lowest por_n during a 0.3 us VREF dip to 0.7 V, above half the supply | at least 0.9 | 1.71 | V | ss_cold | 1.71 | 1.89 | met on the schematic |
