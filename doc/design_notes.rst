@@ -2,43 +2,46 @@ Design notes
 ============
 
 Each failure we met while bringing the first cut up, with its cause and fix. Figures are from
-``signoff sim`` runs on schematic netlists unless a note says otherwise.
+``signoff sim`` runs of the benches named, on schematic netlists. Where a figure came from a
+scratch deck that the project does not keep, the note says so.
 
 Core branch current
 -------------------
 
-The first core used a unit segment of res_high_po w=0.69 l=53.8 at 2 uA a branch, with R2/R1 = 10
-of whole segments. Its box TC at tt was about 26 ppm/C, rising with temperature (the ln8 term a
-little too strong). A ratio of 9.9 would need about a hundred segments, so we kept the ratio and
-lowered the branch current instead. With l=72 (34.4 kOhm a segment) each branch carries 1.6 uA at
-27 C, VBE falls faster, and the core alone bows by 1.1 mV from 0 to 85 C at tt (1.2346 to 1.2360 V,
-core swept with VREF forced). The network then draws 3.2 uA, so the hold source and the replica
-sink were sized for 3.2 uA rather than 4.
+The first core used a unit segment of res_high_po w=0.69 l=53.8 at 2 uA a branch, with R2/R1 =
+10 of whole segments. Its box TC at tt was about 26 ppm/C in a scratch sweep of the core alone,
+rising with temperature (the ln8 term a little too strong). A ratio of 9.9 would need about a
+hundred segments, so we kept the ratio and lowered the branch current instead. With l=72 (34.4
+kOhm a segment) each branch carries 1.6 uA at 27 C, VBE falls faster, and the core alone bows by
+1.1 mV from 0 to 85 C at tt, 10.5 ppm/C (``core`` bench, VREF forced and swept for VA = VB). The
+network then draws 3.2 uA, so the hold source and the replica sink were sized for 3.2 uA rather
+than 4.
 
-Temperature sweeps with ``.dc temp``
-------------------------------------
+False operating points in the temperature sweep
+-----------------------------------------------
 
-A ``.dc temp`` sweep of the held loop gave VREF steps of several millivolts between neighbouring
-points. We now take one operating point a temperature with ``option temp`` in a control loop.
-
-Operating points with very low gmin
------------------------------------
-
-With ``gmin=1e-15`` and ``abstol=1e-15`` most held operating points failed gmin stepping and fell
-back to ngspice's transient solve, which accepted a false solution at 30 C (idac node at 0.23 V,
-KCL broken at the DAC's reference diode, VREF 8 mV low). gmin and abstol are back at their
-defaults. Only reltol (1e-6) and vntol (1e-9) are tightened, which is what a sub-millivolt offset
-needs, and a held analysis now takes about 6 s instead of 60 s.
+The held-code temperature sweep of the ``calib`` bench first showed VREF steps of several
+millivolts at single points (30 C and 31 C at tt) between smooth neighbours. Those points had
+failed gmin and source stepping, and ngspice's transient fallback had accepted a state that breaks
+KCL: the DAC's reference diode carried 25 pA against 249 nA from its bias source, and the inner
+nodes of the start-up circuit's long nfet stacks sat at -0.4 V. Two changes removed them. gmin
+and abstol are back at their defaults (``gmin=1e-15`` and ``abstol=1e-15`` had sent most
+operating points through the fallback), with only reltol (1e-6) and vntol (1e-9) tightened, as a
+sub-millivolt offset needs. And in the start-up circuit only the top device of each stack
+switches while the lower ones stay on, so the inner nodes sit at vss once released instead of
+floating. A held analysis now takes about 6 s instead of 60 s, and signoff notes no operating
+point that needed the fallback. The sweep takes one operating point a temperature with
+``option temp`` in a control loop.
 
 Mismatch differed between two runs of one seed
 ----------------------------------------------
 
 The calib bench first ran the power-up with the logic in one deck and the held-code analyses in
-a second deck with a smaller netlist. At ss_cold seed 1 the power-up ended at code 38 with
-VA - VB = 0.11 mV, but the held deck gave 1.9 mV at the same code. ngspice draws the mismatch
-values in netlist order, so two different netlists with one seed are two different parts. Both
-runs now use the same netlist (``calib.circuit_lines``): the held code comes from DC sources
-through 1 kOhm while the logic's own path is parked behind 1 TOhm, and the other way round in the
+a second deck with a smaller netlist. At ss_cold seed 1 the power-up ended at code 38 with VA -
+VB = 0.11 mV, but the held deck gave 1.9 mV at the same code. ngspice draws the mismatch values
+in netlist order, so two different netlists with one seed are two different parts. Both runs now
+use the same netlist (``calib.circuit_lines``): the held code comes from DC sources through 1
+kOhm while the logic's own path is parked behind 1 TOhm, and the other way round in the
 power-up. With that, the residual at the found code matches the end of the power-up, and the
 ss_cold residuals fell from up to 1.9 mV to at most 0.17 mV over five seeds.
 
@@ -57,28 +60,30 @@ DAC steps from a combined deck
 
 One deck held both the DAC alone and the closed loop. Convergence trouble in the loop corrupted
 the DAC-alone currents at a few codes (a step of 0.23 LSB next to one of 1.67 LSB at nominal
-devices). The DAC alone (``bench/dac.sp``) and the closed loop (``bench/dac_loop.sp``) are now
-separate benches.
+devices, ``dac`` bench as it was then). The DAC alone (``bench/dac.sp``) and the closed loop
+(``bench/dac_loop.sp``) are now separate benches.
 
 Output switch leakage
 ---------------------
 
 pfet_01v8 at L = 0.15 leaks about 50 nA at ff_hot with VGS = 0, and the output switch pulled the
-held VREF by 9 mV in cal mode. The switch is now L = 0.25.
+held VREF by 9 mV in cal mode (a scratch cal-mode transient of the op-amp). The switch is now L
+= 0.25.
 
 Half-unit
 ---------
 
-Two stacked unit devices gave 0.54 of a unit current, not 0.5, because the upper device does not
-see the full VDS. A single device of W=2, L=16.6 gives 0.497 to 0.505 of a unit at all three
-corners.
+In the ``dac`` bench, two stacked unit devices gave 0.54 of a unit current, not 0.5, because the
+upper device does not see the full VDS. A single device of W=2, L=16.6 gives 0.497 to 0.505 of a
+unit at all three corners.
 
 Start-up released before the bias ran
 -------------------------------------
 
-The first VREF detector released at about 0.5 V early in the supply ramp, before the beta
-multiplier had started, so the hold source could not carry VREF on. The detector's pull-down is
-now fed from a copy of the bias current, so release waits for the bias.
+In ``bench/startup_block.sp`` the first VREF detector released at about 0.5 V early in the
+supply ramp, before the beta multiplier had started, so the hold source could not carry VREF on.
+The detector's pull-down is now fed from a copy of the bias current, so release waits for the
+bias.
 
 Kit model bins
 --------------

@@ -71,7 +71,8 @@ not built yet, the finding is also on ``signoff/pending``.
        by 4.5 mV drifts to 130 to 150 ppm/C.
      - misses the worst-seed TC (stretch)
      - A temperature-flat idac reference, once the binding rows hold.
-     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed``; the fix is not built.
+     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed`` (worst seed 92 ppm/C,
+       met); the fix is not built.
    * - R9
      - The plan's offset gain (11.6) and VREF would have put VREF near 1.265 V.
      - would fail the VREF rows

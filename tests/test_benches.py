@@ -145,3 +145,13 @@ def test_dac_points_any_order_but_each_code_once():
     assert points["offset"][63] == pytest.approx(10e-3 - 63 * 0.4e-3)
     with pytest.raises(MeasureError):
         post_dac.dac_points(text + "\ndac_point 5 1.2 0.0", ["vref", "offset"])
+
+
+def test_core_points_and_missing_temperature():
+    from bench import post_core
+    text = "\n".join(f"core_point {t:g} {1.2355 + 1e-6 * t} 3.16" for t in post_core.TEMPS)
+    temps, vref, current = post_core.core_points(text)
+    assert temps == post_core.TEMPS
+    assert vref[-1] == pytest.approx(1.2355 + 85e-6)
+    with pytest.raises(MeasureError):
+        post_core.core_points("\n".join(text.splitlines()[:-1]))
