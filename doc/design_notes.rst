@@ -53,7 +53,11 @@ Dead loop in DC sweeps of the trim code
 Without the start-up circuit, the closed loop also has a stable solution with VREF near 10 mV,
 and operating points at low codes fell into it at ff_hot. The closed-loop DAC bench now contains
 the real bias generator and start-up circuit, and still retries an operating point from the
-nearest solved code when VREF lands below 0.9 V.
+nearest solved code when VREF lands below 0.9 V. At ss_cold, operating points that followed
+another one in the same circuit also settled on false states at codes 1 to 5 (VREF 1.19 V where
+the neighbours gave 1.09 to 1.11 V), so each code is now solved in a freshly parsed circuit
+(alterparam, then reset) from its neighbour's loop and bias nodes, starting at mid code
+(``dac_loop`` bench).
 
 DAC steps from a combined deck
 ------------------------------

@@ -1,9 +1,9 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by readers who had only the specification and the
-plan, working concrete cases by hand with the kit's model parameters. A second reading added
-two cases (S1, S2). Each finding below names the test or run that covers it. Where that run is
+Before design work the plan was read against the specification alone, working concrete cases by
+hand with the kit's model parameters and simulating nothing. A second reading of the same kind
+added two cases (S1, S2). Each finding below names the test or run that covers it. Where that run is
 not built yet, the finding is also on ``signoff/pending``.
 
 .. list-table::
