@@ -4,7 +4,8 @@ Design review of the plan
 Before design work the plan was read against the specification alone, working concrete cases by
 hand with the kit's model parameters and simulating nothing. A second reading of the same kind
 added two cases (S1, S2). Each finding below names the test or run that covers it. Where that run is
-not built yet, the finding is also on ``signoff/pending``.
+not built yet, the finding is also on ``signoff/pending``. Figures quoted in the table are from
+``signoff run signoff/bandgap.toml`` on commit f3a5998, schematic netlists.
 
 .. list-table::
    :header-rows: 1
