@@ -194,16 +194,12 @@ def held_analyses(setup, code, state):
 
 def sweep_points(text):
     """Temperature, VREF and VA - VB of each `sweep_point T VREF VOS` line."""
-    number = measure.NUMBER
-    points = re.findall(rf"^sweep_point\s+({number})\s+({number})\s+({number})\s*$", text,
-                        re.MULTILINE)
-    if len(points) != len(TEMPS):
-        raise measure.MeasureError(f"TC sweep gave {len(points)} points, not {len(TEMPS)}")
-    temps = [float(point[0]) for point in points]
+    points = measure.read_points(text, "sweep_point", 3)
+    temps = [point[0] for point in points]
     if temps != [float(t) for t in TEMPS]:
         raise measure.MeasureError(f"TC sweep temperatures {temps} are not {TEMPS}")
-    return {"temp": temps, "vref": [float(point[1]) for point in points],
-            "vos": [float(point[2]) for point in points]}
+    return {"temp": temps, "vref": [point[1] for point in points],
+            "vos": [point[2] for point in points]}
 
 
 def main():

@@ -61,6 +61,21 @@ def read_figures(text, names):
     return values
 
 
+def read_points(text, tag, columns):
+    """Rows of `TAG v1 ... vN` lines, as tuples of floats in the order printed. A line that
+    starts with the tag and doesn't parse is an error, never skipped."""
+    pattern = re.compile(rf"{re.escape(tag)}" + rf"\s+({NUMBER})" * columns + r"\s*")
+    rows = []
+    for line in text.splitlines():
+        if line.split(maxsplit=1)[:1] != [tag]:
+            continue
+        found = pattern.fullmatch(line.strip())
+        if not found:
+            raise MeasureError(f"unparsed line: {line.strip()}")
+        rows.append(tuple(float(value) for value in found.groups()))
+    return rows
+
+
 def finite(values, what):
     array = np.asarray(values, dtype=float)
     if array.size == 0:

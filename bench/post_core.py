@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -13,13 +12,11 @@ TEMPS = [0.0, 27.0, 55.0, 85.0]
 
 
 def core_points(text):
-    number = measure.NUMBER
-    rows = re.findall(rf"^core_point\s+({number})\s+({number})\s+({number})\s*$", text,
-                      re.MULTILINE)
-    temps = [float(row[0]) for row in rows]
+    rows = measure.read_points(text, "core_point", 3)
+    temps = [row[0] for row in rows]
     if temps != TEMPS:
         raise measure.MeasureError(f"core points at {temps}, not {TEMPS}")
-    return temps, [float(row[1]) for row in rows], [float(row[2]) for row in rows]
+    return temps, [row[1] for row in rows], [row[2] for row in rows]
 
 
 def main():

@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -15,14 +14,12 @@ LIVE_VREF = 0.9
 
 def dac_points(text, names):
     """Values of `dac_point CODE VALUE...` lines, one line for every code, in code order."""
-    number = measure.NUMBER
-    pattern = rf"^dac_point\s+({number})" + rf"\s+({number})" * len(names) + r"\s*$"
-    rows = re.findall(pattern, text, re.MULTILINE)
-    rows.sort(key=lambda row: float(row[0]))
-    codes = [int(float(row[0])) for row in rows]
+    rows = sorted(measure.read_points(text, "dac_point", 1 + len(names)))
+    codes = [int(row[0]) for row in rows]
     if codes != list(range(CODES)):
-        raise measure.MeasureError(f"dac_point lines for codes {codes}, not each of 0 to {CODES - 1} once")
-    columns = list(zip(*[[float(value) for value in row[1:]] for row in rows]))
+        raise measure.MeasureError(
+            f"dac_point lines for codes {codes}, not each of 0 to {CODES - 1} once")
+    columns = list(zip(*[row[1:] for row in rows]))
     return dict(zip(names, columns))
 
 

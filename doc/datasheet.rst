@@ -191,8 +191,9 @@ ff_hot (ff, 1.89 V, 85 C, low). Offsets are the magnitude of VA - VB in the clos
      - 137
      - 147
 
-The calibrated spread misses its stretch limit. At tt the model puts 0.35 % of the 3-sigma on
-trim quantisation, 0.47 % on the resistors (R1 is a single unit segment) and 0.2 % on the pnps.
+The calibrated spread misses its stretch limit. At tt the model bench gives a residual offset
+sigma of 0.12 mV after the search, which alone is 0.35 % of VREF at 3-sigma through the offset
+gain of 12.05; the resistor mismatch (R1 is a single unit segment) and the pnps add the rest.
 The worst-seed TC is high because the trim step follows n VT while the offset it cancels does
 not; a temperature-flat DAC reference is the planned fix.
 

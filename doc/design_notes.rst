@@ -33,6 +33,23 @@ floating. A held analysis now takes about 6 s instead of 60 s, and signoff notes
 point that needed the fallback. The sweep takes one operating point a temperature with
 ``option temp`` in a control loop.
 
+Kit buffers missing from a command bench
+----------------------------------------
+
+The first ``calib`` run stopped at ``unknown subckt sky130_fd_sc_hd__buf_1``. For a command bench
+signoff's netlist holds the listed cells and the kit cells they use, and ``bgr_top``, which holds
+the logic buffers, is not a listed cell (it is included, so that a drawn leaf keeps its layout).
+``calib.kit_cells`` copies the missing kit subcircuits from the PDK into the run folder at run
+time.
+
+A trim step that looked too small
+---------------------------------
+
+An early ``model`` run read a trim step of 0.12 mV a code at ss_cold, which would have left the
+trim range at +-3.9 mV. Its code-step operating points were false solutions of the kind above
+(very low gmin). With the tolerances fixed the step is 0.38 mV at ss_cold in both the ``model``
+and ``dac_loop`` benches, and the range is +12.0 to -12.2 mV.
+
 Mismatch differed between two runs of one seed
 ----------------------------------------------
 

@@ -67,7 +67,7 @@ def test_power_up_half_level_trim_fails():
 
 
 def dac_text(points, names):
-    lines = ["noise line", "dac_point 3 oops"]
+    lines = ["noise line", "dac_points follow"]
     for code, values in enumerate(points):
         lines.append("dac_point " + " ".join(str(v) for v in [code, *values]))
     return "\n".join(lines)
@@ -155,3 +155,12 @@ def test_core_points_and_missing_temperature():
     assert vref[-1] == pytest.approx(1.2355 + 85e-6)
     with pytest.raises(MeasureError):
         post_core.core_points("\n".join(text.splitlines()[:-1]))
+
+
+def test_garbled_point_line_fails():
+    rows = [(1.2, 10e-3 - code * 0.4e-3) for code in range(64)]
+    with pytest.raises(MeasureError, match="unparsed line"):
+        post_dac.dac_points(dac_text(rows, 2) + "\ndac_point 3 oops", ["vref", "offset"])
+    text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS)
+    with pytest.raises(MeasureError, match="unparsed line"):
+        calib.sweep_points(text.replace("sweep_point 40 1.236 0", "sweep_point 40 nan 0"))

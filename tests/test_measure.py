@@ -226,3 +226,13 @@ def test_read_wrdata(tmp_path):
     garbled.write_text("0 1.0 x\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(garbled, ["a"])
+
+
+def test_read_points_order_count_and_garbled():
+    text = "header\npoint 1 2.5e-3\nother 9\npoint -2 3\n"
+    assert measure.read_points(text, "point", 2) == [(1.0, 2.5e-3), (-2.0, 3.0)]
+    assert measure.read_points(text, "missing", 2) == []
+    with pytest.raises(MeasureError):
+        measure.read_points(text, "point", 3)
+    # a longer tag that starts with the same letters is another line
+    assert measure.read_points("points 1 2\npoint 3 4\n", "point", 2) == [(3.0, 4.0)]
