@@ -205,6 +205,25 @@ def crossing_frequency(freq, magnitude, level=1.0):
     return float(10 ** x)
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Return ratio T from Middlebrook's voltage and current injections at one break.
+
+    Tv = -v_return/v_forward reads T (1 + Zs/Zl) + Zs/Zl and Ti = -i_return/i_forward reads
+    T (1 + Zl/Zs) + Zl/Zs, where Zs and Zl are the impedances either side of the break, so
+    T = (Tv Ti - 1) / (Tv + Ti + 2) whatever their ratio.
+    """
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape or voltage_ratio.size == 0:
+        raise MeasureError("the two injections need matched points")
+    if not (np.all(np.isfinite(voltage_ratio)) and np.all(np.isfinite(current_ratio))):
+        raise MeasureError("an injection ratio is not finite")
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("double injection is singular at some frequency")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
 def loop_figures(freq, loop_gain):
     """Crossover frequency, phase margin and low-frequency gain of a complex loop gain T.
 
@@ -226,6 +245,29 @@ def loop_figures(freq, loop_gain):
     margin = 180.0 + math.degrees(phase_at)
     return {"crossover_hz": crossover, "pm_deg": margin,
             "dc_gain_db": 20 * math.log10(magnitude[0])}
+
+
+def gain_margin(freq, loop_gain):
+    """Frequency where the phase of T first falls to -180 degrees, and -|T| in dB there.
+
+    A loop whose phase never gets there within the sweep has no figure to give, so that
+    is an error rather than an infinite margin.
+    """
+    freq = finite(freq, "frequency")
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != freq.shape or freq.size < 3 or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("gain margin needs a finite loop gain at matched points")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    below = np.nonzero(phase <= -180.0)[0]
+    if below.size == 0:
+        raise MeasureError("phase of the loop gain never reaches -180 degrees in the sweep")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("phase of the loop gain is at -180 degrees at the first frequency")
+    log_freq = np.log10(freq)
+    x = np.interp(-180.0, [phase[index], phase[index - 1]], [log_freq[index], log_freq[index - 1]])
+    level = np.interp(x, log_freq, np.log10(np.abs(loop_gain)))
+    return {"phase_crossover_hz": float(10 ** x), "gain_margin_db": float(-20 * level)}
 
 
 def gain_db_at(freq, response, frequency):

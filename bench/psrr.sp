@@ -1,4 +1,4 @@
-rasa-bandgap supply rejection: small signal on VDD, calibrated loop at mid code
+rasa-bandgap supply rejection: small signal on VDD, loop closed at mid code
 .include $ROOT/ip/bgr_top.spice
 
 Vsup vdd 0 dc {vdd} ac 1

@@ -25,8 +25,9 @@ XMSU kick kick ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XMT ibias_tail kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD idac kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The unit runs near weak inversion (VSG 1.1 V against a threshold near 1 V), so the hold source
-* loses only 0.3 % at VSD = 0.42 V. The small gate area keeps kick fast at start-up.
+* The unit is in strong inversion (VSG 1.2 V against a threshold of 0.97 V at tt, gm/ID 7.5).
+* L = 8 keeps the output resistance high, so the hold source gives only 0.1 % less into 1.29 V
+* than into VREF (bias bench, tt). The small gate area keeps kick fast at start-up.
 
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
