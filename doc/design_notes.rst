@@ -119,3 +119,18 @@ vlnggen
 ``.sv`` sources it wrote a hidden file called ``.so``. It also exits 0 when Verilator fails. The
 make rule links the wrapper in under a ``.v`` name and copies the library last, so a failed build
 stops there.
+
+Loop gain read by voltage injection alone
+-----------------------------------------
+
+The first ``loop`` bench broke the loop at the op-amp's output with a series source and read
+``-v(amp_out)/v(vref)``. That reading is the loop gain only where the impedance on the source's
+op-amp side is far below the load side's, and on VREF it is the other way round at DC: the
+op-amp's class-A output stage shows about 675 kOhm against about 180 kOhm for the network. The
+bench read 62.7 dB of DC loop gain at tt where the loop has 49.4 dB, and with 100 pF more on
+VREF it gave 96 degrees of phase margin where the loop has 52 degrees. The bench now calibrates
+at its corner, holds that code, and combines a voltage and a current injection at the same
+break (Middlebrook's double injection, ``measure.double_injection``), which is exact for any
+impedance ratio. On the schematic op-amp at tt it gives 49.4 dB and 86.4 degrees with 2 pF, and
+52.1 degrees with 100 pF added (``signoff sim signoff/bandgap.toml loop --corner tt``, with
+``--at cextra=1e-10`` for the added load, commit 96fbd65).
