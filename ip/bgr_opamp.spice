@@ -5,7 +5,9 @@
 * "Design Of Two Stage CMOS Operational Amplifier in 180nm Technology", Section II:
 * GBW = gm1/Cc, gm2/CL >= 2.2 GBW, Cc >= 0.22 CL, Rz >= 1/gm2.
 
-Xical cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
+* cal complement, inverter at the strength of inv_1
+XICN cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XICP cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias references
 XNT ibias_tail ibias_tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -75,15 +77,10 @@ XC8 decide dout vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XC9 decide ibias_out dsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC10 dsource cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC11 decide cal_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xibuf decide vss vss vdd vdd decide_n sky130_fd_sc_hd__inv_1
-Xobuf decide_n vss vss vdd vdd cmp sky130_fd_sc_hd__inv_1
 
-* wire estimate, about 0.1 fF/um of metal over a 100 um block
-Cwo1 out1 vss 10f
-Cwd diode vss 10f
-Cwt tail vss 5f
-Cwm inm vss 5f
-Cwo out vss 10f
-Cwc cctop vss 5f
-Cws ccsw vss 5f
+* output buffer, two inverters at the strength of inv_1
+XBIN decide_n decide vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XBIP decide_n decide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBON cmp decide_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XBOP cmp decide_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bgr_opamp
