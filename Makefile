@@ -6,9 +6,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all gmid test check signoff typical crossings clean
 
-all: cosim
+all: cosim layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 gmid:
 	$(PYTHON) model/gmid.py
@@ -20,7 +21,7 @@ typical: cosim
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

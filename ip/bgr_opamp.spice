@@ -16,19 +16,20 @@ XNO ibias_out ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 
 * 1 uA, ID/W 0.5 uA/um, gm/ID 14 at L = 4
 
 * input pair, va non-inverting
-XM1 diode inm tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 out1 va tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1 diode inm tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XM2 out1 va tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 * 2 uA a side, ID/W 0.1 uA/um, gm/ID 22.6 so gm1 = 45 uS, gm/gds 116
+* four fingers of 5 um a side, drawn A A B B B B A A
 XMT tail ibias_tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 * 4 uA, gm/ID 19.7 keeps VDS(sat) near 0.1 V for VA = 0.59 V at ff_hot
 
 * mirror loads
-XM3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4 out1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+XM4 out1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 * 2.3 uA with the DAC, ID/W 0.115 uA/um, gm/ID 15.6, gm/gds 800
 
 * second stage
-XM6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1 ad=19.72 as=19.72 pd=136.58 ps=136.58
+XM6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 mult=8 m=8
 * 18 uA, ID/W 0.265 uA/um, gm/ID 15 so gm2 = 270 uS, VSG equal to the loads'
 XM7 out ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=14 m=14
 * output sink, 14 uA
@@ -38,7 +39,7 @@ XM8 replica ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XS8 out cal replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output switch
-XS5 out cal vref vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS5 out cal vref vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 * 640 Ohm at ss_cold. L = 0.15 would leak 50 nA into vref at ff_hot while out is high in cal,
 * and an nfet beside it would leak while out is low.
 
@@ -73,7 +74,7 @@ XC7 dout cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * holds the gain stage off while cal is low
 
 * gain stage to full swing
-XC8 decide dout vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC8 decide dout vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 XC9 decide ibias_out dsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC10 dsource cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC11 decide cal_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
