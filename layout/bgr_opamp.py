@@ -42,6 +42,7 @@ class Row:
         self.top = 0.0
         self.diff_top = 0.0
         self.devices = 0
+        self.dummies = 0
         self.y = 0.0
         self.tracks = {}
         self.min_tracks = 0
@@ -127,6 +128,7 @@ def mos(row, w, l, strips, gates, lvt=False, x=None, dummies=0):
     row.diff_top = max(row.diff_top, w)
     row.x = max(row.x, x1 + GAP)
     row.devices += len(gates) - dummies
+    row.dummies += dummies
     return x0, x1
 
 
@@ -179,7 +181,7 @@ def via_stack(row, centre, upper, lower):
         row.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def resistor(row, x, y, length, low_net, high_net):
+def resistor(row, x, y, length):
     """res_high_po 0.69 wide along x, heads on met1; returns the two head centres."""
     width = 0.69
     head = 2.08
@@ -326,7 +328,7 @@ def opamp_rows():
     contact = (right + 2.0, 14.0)
     caps.box("met4", right - 1.0, contact[1] - 0.5, contact[0] + 0.3, contact[1] + 0.5)
     via_stack(caps, contact, "met4", "met1")
-    heads = resistor(caps, contact[0] - 1.0, contact[1], 14, "cctop", "ccsw")
+    heads = resistor(caps, contact[0] - 1.0, contact[1], 14)
     caps.risers.append(("ccsw", heads[1][0], heads[1][1] - 0.145))
     caps.x = contact[0] + 18.0
     caps.devices = 2
@@ -448,7 +450,9 @@ def main():
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print("%s: %.1f x %.1f um, %d devices" % (path, x1 - x0, y1 - y0, sum(row.devices for row in rows)))
+    devices = sum(row.devices for row in rows)
+    dummies = sum(row.dummies for row in rows)
+    print("%s: %.1f x %.1f um, %d devices (fingers) and %d dummies" % (path, x1 - x0, y1 - y0, devices, dummies))
     for net, (dx, dy, count) in centroids(rows, positions).items():
         print("centroid %-5s %2d slots  dx %6.2f um  dy %6.2f um" % (net, count, dx, dy))
 
