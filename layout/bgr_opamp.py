@@ -46,6 +46,8 @@ class Row:
         self.y = 0.0
         self.tracks = {}
         self.min_tracks = 0
+        self.start = 0.0
+        self.ceiling = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, x0, y0, x1, y1))
@@ -142,19 +144,19 @@ def taps(row, start, end):
     squares(row, "mcon", middle, start + 0.12, end - 0.12, 0.17, 0.36, vertical=False)
 
 
-def mim(row, x):
+def mim(row, x, y):
     """Cc, 27.4 by 27.4: bottom plate (vref) on met3, top plate (cctop) on met4 to the right."""
     side = 27.4
-    row.box("met3", x, 0, x + side + 0.4, side + 1.6)
-    row.box("capm", x + 0.2, 0.2, x + side + 0.2, side + 0.2)
-    row.box("met4", x + 0.395, 0.395, x + side + 0.005, side + 0.005)
-    squares_2d(row, "via3", x + 0.6, x + side - 0.2, 0.6, side - 0.2)
+    row.box("met3", x, y, x + side + 0.4, y + side + 1.6)
+    row.box("capm", x + 0.2, y + 0.2, x + side + 0.2, y + side + 0.2)
+    row.box("met4", x + 0.395, y + 0.395, x + side + 0.005, y + side + 0.005)
+    squares_2d(row, "via3", x + 0.6, x + side - 0.2, y + 0.6, y + side - 0.2)
 
     # bottom plate up to the vref track, clear of the capm edge
-    contact = (x + 1.0, side + 1.1)
+    contact = (x + 1.0, y + side + 1.1)
     via_stack(row, contact, "met3", "met1")
     row.risers.append(("vref", contact[0], contact[1] - 0.25))
-    row.top = max(row.top, side + 1.6)
+    row.top = max(row.top, y + side + 1.6)
     return x + side + 0.4
 
 
@@ -322,17 +324,26 @@ def opamp_rows():
     for net_in, net_out in inverters:
         mos(logic, 1, 0.15, ["vdd", net_out], [net_in])
 
-    # Cc and Rz, no diffusion here
-    caps = Row("n", None)
-    right = mim(caps, 0)
-    contact = (right + 2.0, 14.0)
-    caps.box("met4", right - 1.0, contact[1] - 0.5, contact[0] + 0.3, contact[1] + 0.5)
-    via_stack(caps, contact, "met4", "met1")
-    heads = resistor(caps, contact[0] - 1.0, contact[1], 14)
-    caps.risers.append(("ccsw", heads[1][0], heads[1][1] - 0.145))
-    caps.x = contact[0] + 18.0
-    caps.devices = 2
-    return [switches, sinks, pair, loads, logic, caps]
+    return [switches, sinks, pair, loads, logic]
+
+
+def compensation(row, y):
+    """Cc and Rz at the left end of a row, hanging down beside the rows below it."""
+    right = mim(row, 0, y)
+    contact = (right + 2.0, y + 14.0)
+    row.box("met4", right - 1.0, contact[1] - 0.5, contact[0] + 0.3, contact[1] + 0.5)
+    via_stack(row, contact, "met4", "met1")
+    heads = resistor(row, contact[0] - 1.0, contact[1], 14)
+    row.risers.append(("ccsw", heads[1][0], heads[1][1] - 0.145))
+    row.devices += 2
+    return heads[1][0] + 2.0
+
+
+def shift(row, dx):
+    row.boxes = [(layer, x0 + dx, y0, x1 + dx, y1) for layer, x0, y0, x1, y1 in row.boxes]
+    row.risers = [(net, x + dx, start) for net, x, start in row.risers]
+    row.start += dx
+    row.x += dx
 
 
 def channels(rows):
@@ -345,16 +356,28 @@ def channels(rows):
         row.tracks = {net: base + index * TRACK_PITCH for index, net in enumerate(nets)}
         count = max(len(nets), row.min_tracks)
         top = base + (count - 1) * TRACK_PITCH + 0.16 if count else row.top
+        row.ceiling = top
         y = row.y + top + 0.3
 
 
 def build():
     lower, positions = dac_rows()
-    rows = lower + opamp_rows()
+    upper = opamp_rows()
+
+    # op-amp rows flush right against the spines, Cc and Rz in the corner this leaves
+    edge = max(row.x for row in lower)
+    for row in upper:
+        shift(row, edge - row.x)
+    hang = 5.0 - 29.0
+    clear = compensation(upper[-1], hang)
+
+    rows = lower + upper
     for row in rows:
-        if row.rail:
-            taps(row, -0.3, row.x - GAP + 0.3)
+        taps(row, row.start - 0.3, row.x - GAP + 0.3)
     channels(rows)
+    for row in rows[:-1]:
+        beside = row.y + row.ceiling > upper[-1].y + hang - 0.5
+        assert not (beside and row.start < clear), "Cc and Rz overlap a row"
 
     # spines: ports and nets that span rows
     seen = {}
@@ -382,7 +405,7 @@ def build():
         # rail into its spine
         if row.rail:
             centre = spine[row.rail]
-            add("met1", -0.3, row.y + RAIL[0], centre + RAIL_SPINE / 2, row.y + RAIL[1])
+            add("met1", row.start - 0.3, row.y + RAIL[0], centre + RAIL_SPINE / 2, row.y + RAIL[1])
             add("met2", centre - RAIL_SPINE / 2, row.y + RAIL[0], centre + RAIL_SPINE / 2, row.y + RAIL[1])
             for index in range(5):
                 x = centre - 0.8 + index * 0.4
@@ -420,10 +443,10 @@ def build():
     assert not missing, missing
 
     # wells and boundary
-    wells = [row for row in rows if row.kind == "p" and row.rail]
+    wells = [row for row in rows if row.kind == "p"]
     low = wells[0].y + TAP[0] - 0.18
     high = wells[-1].y + wells[-1].diff_top + 0.8
-    add("nwell", -0.6, low, max(row.x for row in wells) - GAP + 0.6, high)
+    add("nwell", min(row.start for row in wells) - 0.6, low, max(row.x for row in wells) - GAP + 0.6, high)
     box = cell.bounding_box()
     (x0, y0), (x1, y1) = box
     add("boundary", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
