@@ -163,10 +163,10 @@ def mim(row, x, y):
 def squares_2d(row, layer, x0, x1, y0, y1, size=0.2, pitch=0.4):
     y = y0
     while y + size <= y1 + 1e-6:
-        xx = x0
-        while xx + size <= x1 + 1e-6:
-            row.box(layer, xx, y, xx + size, y + size)
-            xx += pitch
+        x = x0
+        while x + size <= x1 + 1e-6:
+            row.box(layer, x, y, x + size, y + size)
+            x += pitch
         y += pitch
 
 
