@@ -1,4 +1,4 @@
-bgr_opamp block bench: closed around bgr_core, 2 pF on VREF, mid code, loop broken at the vref port
+bgr_opamp block bench: loaded open-loop gain around bgr_core, 2 pF on VREF, mid code
 
 Vsup vdd 0 {vdd}
 
@@ -19,17 +19,19 @@ Rt2 low trim2 1k
 Rt1 low trim1 1k
 Rt0 low trim0 1k
 
-Xamp vdd 0 va vb amp ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bgr_opamp
+Xamp vdd 0 va vb_amp vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
++ bgr_opamp
 Xcore vref va vb 0 bgr_core
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* loop break, voltage injection, and a current source for the double-injection check
-Vinj vref amp dc 0 ac 1
-Iinj 0 vref dc 0 ac 0
+* Small signal at the inverting input, a gate behind the on cal switch, so the series source
+* reads the open-loop gain into the real network exactly. The loop is not broken there,
+* because VA feeds back to the other input; the loop bench measures the loop.
+Vinj vb_amp vb dc 0 ac 1
 
 * VA and VB between their 0 C and 85 C values, away from the dead loop (VREF near 10 mV)
-.nodeset v(vref)=1.236 v(amp)=1.236 v(va)=0.65 v(vb)=0.65 v(xamp.inm)=0.65 v(xamp.out)=1.236
-.nodeset v(xamp.out1)={vdd-1.07} v(xamp.diode)={vdd-1.07} v(xamp.tail)=0.2
+.nodeset v(vref)=1.236 v(va)=0.65 v(vb)=0.65 v(vb_amp)=0.65 v(xamp.inm)=0.65
+.nodeset v(xamp.out)=1.236 v(xamp.out1)={vdd-1.07} v(xamp.diode)={vdd-1.07} v(xamp.tail)=0.2
 .control
 set num_threads=1
 op
@@ -47,37 +49,13 @@ echo "out1_v = $&out1_v"
 echo "diode_v = $&diode_v"
 
 ac dec 40 1 1g
-let gain = v(amp)/(v(va)-v(vb))
+let gain = v(vref)/(v(va) - v(vb_amp))
 let gain_mag = mag(gain)
-let loop = -v(amp)/v(vref)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
 meas ac gain_1hz find gain_mag at=1
 meas ac gain_100k find gain_mag at=100e3
-meas ac crossover when loop_db=0
-meas ac loop_phase find loop_ph at=crossover
 let gain_db = db(gain_1hz)
 let gbw_mhz = gain_100k*0.1
-let crossover_khz = crossover/1e3
-let pm_deg = 180 + loop_phase
 echo "gain_db = $&gain_db"
 echo "gbw_mhz = $&gbw_mhz"
-echo "crossover_khz = $&crossover_khz"
-echo "pm_deg = $&pm_deg"
-
-* The series source alone reads high above a few MHz, where the op-amp port impedance
-* exceeds that of 2 pF, so Middlebrook's combination with a current injection is printed too.
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 1 1g
-let ti = i(vinj)/(1 - i(vinj))
-let tv = ac1.loop
-let both = (tv*ti - 1)/(tv + ti + 2)
-let both_db = db(both)
-let both_ph = 180/pi*cph(both)
-meas ac both_crossover when both_db=0
-meas ac both_phase find both_ph at=both_crossover
-let pm_double_deg = 180 + both_phase
-echo "pm_double_deg = $&pm_double_deg"
 .endc
 .end
