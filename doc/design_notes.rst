@@ -134,3 +134,34 @@ break (Middlebrook's double injection, ``measure.double_injection``), which is e
 impedance ratio. On the schematic op-amp at tt it gives 49.4 dB and 86.4 degrees with 2 pF, and
 52.1 degrees with 100 pF added (``signoff sim signoff/bandgap.toml loop --corner tt``, with
 ``--at cextra=1e-10`` for the added load, commit 96fbd65).
+
+Drawn fingers in another model bin
+----------------------------------
+
+The first extraction of the drawn op-amp drew 1.5 uA more supply current than the schematic,
+which still gave XM1 to XM4 as single devices of w=20, XM6 as w=68 and XS5 as w=40. The layout
+draws them as fingers (4 of w=5, 8 of w=8.5, 8 of w=5), and the kit's models pick their
+parameters by finger width, so the drawn devices fall in other bins than the wide ones. The
+schematic now writes each device as its drawn fingers (``w=5 ... m=4`` and so on), and the
+output sink XM7 is drawn as 14 fingers of w=2 so that it keeps its exact ratio to XNO.
+
+Open-loop gain below its sizing target
+--------------------------------------
+
+Measured at a gate, where a series source is exact, the op-amp's gain into the core's network
+is 70.2 to 70.5 dB at the three corners (``opamp_block`` in ``signoff/opamp.toml``, extracted),
+on the schematic as well, against the 72 dB the sizing aimed at. The old ``opamp_ac`` bench had
+printed 84 dB, because it formed v(amp)/(va - vb) while the output-side voltage injection
+forced a load current that does not belong to v(amp), the same fault as the loop bench's. It
+is consistent with the 49.4 dB loop gain from double injection and a feedback factor of 0.083.
+Nothing binding depends on it (PSRR, offset and phase margin are met), so the target is kept as
+the stretch row ``opamp_gain_target``, and ``opamp_gain`` guards the design at 69.5 dB.
+``opamp_ac`` now injects at the inverting input as well and prints 71.1 dB at tt.
+
+Tracks through the MIM
+----------------------
+
+In one build of the layout the compensation capacitor's region was not counted in the height of
+its row, so the next row's met2 tracks and their vias ran through the MIM's bottom plate, and
+the vref port lost Cc. Magic's DRC did not object to every piece, and LVS failed on the vref
+net. The row's height now includes Cc and Rz, and the script asserts that no row overlaps them.
