@@ -163,5 +163,4 @@ Tracks through the MIM
 
 In one build of the layout the compensation capacitor's region was not counted in the height of
 its row, so the next row's met2 tracks and their vias ran through the MIM's bottom plate, and
-the vref port lost Cc. Magic's DRC did not object to every piece, and LVS failed on the vref
-net. The row's height now includes Cc and Rz, and the script asserts that no row overlaps them.
+the vref port lost Cc. LVS failed on the vref net. The row's height now includes Cc and Rz, and the script asserts that no row overlaps them.
