@@ -213,6 +213,20 @@ def test_dac_figures_negative_step_is_worst():
     assert figures["dnl_worst"] == pytest.approx(1.0, rel=1e-9)
 
 
+def test_dac_figures_worst_is_a_magnitude_both_orders():
+    # one narrow step of -0.6 LSB among wide ones of +0.2, early and late in the code range
+    for steps, code in (([0.4, 1.2, 1.2, 1.2], 0), ([1.2, 1.2, 1.2, 0.4], 3)):
+        figures = measure.dac_figures(np.concatenate([[0.0], np.cumsum(steps)]))
+        assert figures["lsb"] == pytest.approx(1.0, rel=1e-9)
+        assert figures["dnl_worst"] == pytest.approx(0.6, rel=1e-9)
+        assert figures["worst_code"] == code
+    # one wide step of +0.6 LSB among narrow ones of -0.2
+    for steps, code in (([1.6, 0.8, 0.8, 0.8], 0), ([0.8, 0.8, 0.8, 1.6], 3)):
+        figures = measure.dac_figures(np.concatenate([[0.0], np.cumsum(steps)]))
+        assert figures["dnl_worst"] == pytest.approx(0.6, rel=1e-9)
+        assert figures["worst_code"] == code
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text("0 1.0 0 2.0\n1 1.5 1 2.5\n")
