@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from bench import calib, post_dac, post_startup
+from bench import calib, post_dac, post_startup, post_startup_loop
+from bench import measure
 from bench.measure import MeasureError
 
 VDD = 1.8
@@ -64,6 +65,63 @@ def test_power_up_half_level_trim_fails():
     data["trim3"][-1] = VDD / 2
     with pytest.raises(MeasureError, match="no logic level"):
         post_startup.power_up_figures(data, VDD)
+
+
+def loop_start_record(tau=0.5e-6, vref_final=1.236, por_pulses=1):
+    time = np.linspace(0, 200e-6, 20001)
+    vref = vref_final * (1 - np.exp(-np.maximum(time - 10e-6, 0) / tau))
+    por = np.where(time > 12e-6, VDD, 0.0)
+    if por_pulses == 2:
+        por = np.where((time > 30e-6) & (time < 31e-6), 0.0, por)
+    return {"scale": time, "vref": vref, "por_n": por, "isup": np.full_like(time, -25e-6)}
+
+
+def test_loop_start_known_answer():
+    figures = post_startup_loop.start_figures(loop_start_record(tau=2e-6), VDD)
+    # within 1 percent after tau ln 100 from the end of the ramp
+    assert figures["settle_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+    assert figures["por_edges"] == 1
+    assert figures["vref_v"] == pytest.approx(1.236, abs=1e-6)
+
+
+def test_loop_start_counts_a_second_por_edge():
+    figures = post_startup_loop.start_figures(loop_start_record(por_pulses=2), VDD)
+    assert figures["por_edges"] == 2
+
+
+def test_loop_start_never_settles_fails():
+    data = loop_start_record()
+    # a loop that rings with 3 percent to the end of the record
+    data["vref"] = data["vref"] * (1 + 0.03 * np.sin(2 * np.pi * data["scale"] / 7e-6))
+    with pytest.raises(MeasureError, match="never settles"):
+        post_startup_loop.start_figures(data, VDD)
+
+
+def test_loop_start_dead_loop_fails():
+    data = loop_start_record(vref_final=0.3)
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        post_startup_loop.start_figures(data, VDD)
+
+
+def test_loop_start_missing_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError, match="startup_loop.dat"):
+        post_startup_loop.main()
+
+
+def test_loop_start_from_the_file(monkeypatch, tmp_path, capsys):
+    data = loop_start_record(tau=2e-6)
+    columns = []
+    for name in post_startup_loop.WAVES:
+        columns += [data["scale"], data[name]]
+    np.savetxt(tmp_path / "startup_loop.dat", np.column_stack(columns))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_startup_loop.main()
+    figures = measure.read_figures(capsys.readouterr().out, ["settle_us", "por_edges", "vref_v"])
+    assert figures["settle_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+    assert figures["por_edges"] == 1
 
 
 def dac_text(points, names):
