@@ -7,13 +7,14 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure  # noqa: E402
+from bench.post_startup import code_at_end  # noqa: E402
 
 RAMP_END = 10e-6
-WAVES = ["vref", "por_n", "isup"]
+WAVES = ["vref", "por_n", "isup", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
 def start_figures(data, vdd):
-    """Settling of VREF after the ramp, por_n edges and the final VREF."""
+    """Settling of VREF after the ramp, por_n edges, the final VREF and the held code."""
     time = data["scale"]
     settle = measure.settle_time(time, data["vref"], 0.01) - RAMP_END
     edges = measure.rising_edges(time, data["por_n"], 0.3 * vdd, 0.7 * vdd)
@@ -21,6 +22,7 @@ def start_figures(data, vdd):
         "settle_us": max(settle, 0.0) * 1e6,
         "por_edges": len(edges),
         "vref_v": measure.check_vref(data["vref"][-1]),
+        "code": code_at_end(data, vdd),
     }
 
 

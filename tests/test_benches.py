@@ -67,13 +67,16 @@ def test_power_up_half_level_trim_fails():
         post_startup.power_up_figures(data, VDD)
 
 
-def loop_start_record(tau=0.5e-6, vref_final=1.236, por_pulses=1):
+def loop_start_record(tau=0.5e-6, vref_final=1.236, por_pulses=1, code=31):
     time = np.linspace(0, 200e-6, 20001)
     vref = vref_final * (1 - np.exp(-np.maximum(time - 10e-6, 0) / tau))
     por = np.where(time > 12e-6, VDD, 0.0)
     if por_pulses == 2:
         por = np.where((time > 30e-6) & (time < 31e-6), 0.0, por)
-    return {"scale": time, "vref": vref, "por_n": por, "isup": np.full_like(time, -25e-6)}
+    data = {"scale": time, "vref": vref, "por_n": por, "isup": np.full_like(time, -25e-6)}
+    for bit in range(6):
+        data[f"trim{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    return data
 
 
 def test_loop_start_known_answer():
@@ -82,6 +85,8 @@ def test_loop_start_known_answer():
     assert figures["settle_us"] == pytest.approx(2 * np.log(100), abs=0.02)
     assert figures["por_edges"] == 1
     assert figures["vref_v"] == pytest.approx(1.236, abs=1e-6)
+    assert figures["code"] == 31
+    assert post_startup_loop.start_figures(loop_start_record(code=32), VDD)["code"] == 32
 
 
 def test_loop_start_counts_a_second_por_edge():
