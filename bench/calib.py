@@ -15,6 +15,12 @@ from bench.post_startup import WAVES, code_at_end  # noqa: E402
 MID_CODE = 32
 TEMPS = list(range(0, 86, 5))
 
+# At mid code the untrimmed offset moves VREF by up to the trim range at the input (about
+# 15 mV) times the loop's offset gain (about 12.5), so the mid-code point is judged against
+# the vref window widened by 0.19 V either way. A dead loop (0 V) or a stall near 0.3 V
+# still fails.
+UNTRIMMED_WINDOW = (measure.VREF_WINDOW[0] - 0.19, measure.VREF_WINDOW[1] + 0.19)
+
 # Tight tolerances, because the default reltol is larger than a sub-millivolt offset at 0.7 V.
 # gmin and abstol stay at their defaults: lower ones sent most operating points through
 # ngspice's transient fallback, which accepted false solutions.
@@ -33,8 +39,15 @@ def environment():
         raise measure.MeasureError(f"{error.args[0]} is not set: run through signoff") from error
 
 
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise measure.MeasureError(
+            f"PDK_ROOT is not set: bgr_top's logic buffers come from $PDK_ROOT/{KIT_CELLS}")
+    return pathlib.Path(root) / KIT_CELLS
 
 
 def kit_cells(setup):
@@ -46,19 +59,20 @@ def kit_cells(setup):
     defined = set(re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(setup["netlist"]).read_text(),
                              re.MULTILINE | re.IGNORECASE))
     wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", (ROOT / "ip/bgr_top.spice").read_text()))
+    path = kit_library()
     try:
-        library = KIT_CELLS.read_text()
+        library = path.read_text()
     except OSError as error:
         raise measure.MeasureError(f"kit cells: {error}") from error
     blocks = []
     for name in sorted(wanted - defined):
         found = re.search(rf"^\.subckt {name}\s.*?^\.ends", library, re.MULTILINE | re.DOTALL)
         if not found:
-            raise measure.MeasureError(f"kit cell {name} not in {KIT_CELLS}")
+            raise measure.MeasureError(f"kit cell {name} not in {path}")
         blocks.append(found.group(0))
-    path = setup["folder"] / "kit_cells.spice"
-    path.write_text("* copied at run time from the kit\n" + "\n".join(blocks) + "\n")
-    return path
+    copy = setup["folder"] / "kit_cells.spice"
+    copy.write_text("* copied at run time from the kit\n" + "\n".join(blocks) + "\n")
+    return copy
 
 
 def common_lines(setup):
@@ -186,10 +200,13 @@ def held_analyses(setup, code, state):
         ".endc",
         ".end",
     ]
-    text = run_ngspice(setup["folder"], "calib_held", lines)
+    return read_held(run_ngspice(setup["folder"], "calib_held", lines))
+
+
+def read_held(text):
+    """Operating points at the found code and at mid code, and the TC sweep, from the log."""
     names = [f"{prefix}_{node}" for prefix in ("trimmed", "mid") for node in ("va", "vb", "vref")]
-    values = measure.read_figures(text, names)
-    return values, sweep_points(text)
+    return measure.read_figures(text, names), sweep_points(text)
 
 
 def sweep_points(text):
@@ -202,21 +219,29 @@ def sweep_points(text):
             "vos": [point[2] for point in points]}
 
 
+def held_figures(values, sweep):
+    """Offsets, TC and VREF of a calibrated part. Only the mid-code point may lie outside
+    the vref window, by what the trim range can correct."""
+    residual = measure.offset_mv(values["trimmed_va"], values["trimmed_vb"], values["trimmed_vref"])
+    untrimmed = measure.offset_mv(values["mid_va"], values["mid_vb"], values["mid_vref"],
+                                  UNTRIMMED_WINDOW)
+    return {
+        "vos_residual_mv": residual,
+        "vos_residual_signed_mv": (values["trimmed_va"] - values["trimmed_vb"]) * 1e3,
+        "vos_untrimmed_mv": untrimmed,
+        "tc_ppm": measure.box_tc_ppm(sweep["temp"], sweep["vref"]),
+        "vref_v": values["trimmed_vref"],
+        "vref_span_mv": (max(sweep["vref"]) - min(sweep["vref"])) * 1e3,
+    }
+
+
 def main():
     setup = environment()
     code, state = calibrate(setup)
     values, sweep = held_analyses(setup, code, state)
-    residual = measure.offset_mv(values["trimmed_va"], values["trimmed_vb"], values["trimmed_vref"])
-    untrimmed = measure.offset_mv(values["mid_va"], values["mid_vb"], values["mid_vref"])
-    tc = measure.box_tc_ppm(sweep["temp"], sweep["vref"])
-    signed = (values["trimmed_va"] - values["trimmed_vb"]) * 1e3
     print(f"code = {code}")
-    print(f"vos_residual_mv = {residual:.6g}")
-    print(f"vos_residual_signed_mv = {signed:.6g}")
-    print(f"vos_untrimmed_mv = {untrimmed:.6g}")
-    print(f"tc_ppm = {tc:.6g}")
-    print(f"vref_v = {values['trimmed_vref']:.6g}")
-    print(f"vref_span_mv = {(max(sweep['vref']) - min(sweep['vref'])) * 1e3:.6g}")
+    for name, value in held_figures(values, sweep).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

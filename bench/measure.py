@@ -97,9 +97,9 @@ def check_vref(vref, window=VREF_WINDOW):
     return vref
 
 
-def offset_mv(va, vb, vref):
+def offset_mv(va, vb, vref, window=VREF_WINDOW):
     """Magnitude of the closed-loop input offset VA - VB in mV."""
-    check_vref(vref)
+    check_vref(vref, window)
     values = finite([va, vb], "offset")
     return abs(values[0] - values[1]) * 1e3
 

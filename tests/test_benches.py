@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -227,3 +229,58 @@ def test_garbled_point_line_fails():
     text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS)
     with pytest.raises(MeasureError, match="unparsed line"):
         calib.sweep_points(text.replace("sweep_point 40 1.236 0", "sweep_point 40 nan 0"))
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_calib_mid_code_outside_vref_window_is_measured():
+    # 4.70 mV untrimmed puts VREF at 1.297 V at mid code, within the trim range
+    values, sweep = calib.read_held((CASES / "calib_held_high_mid.log").read_text())
+    figures = calib.held_figures(values, sweep)
+    assert figures["vos_untrimmed_mv"] == pytest.approx(4.70, abs=1e-6)
+    assert figures["vos_residual_mv"] == pytest.approx(0.192, abs=1e-6)
+    assert figures["vos_residual_signed_mv"] == pytest.approx(-0.192, abs=1e-6)
+    vnom = 1.23826 + (1.23884 - 1.23826) * 2 / 5
+    assert figures["tc_ppm"] == pytest.approx((1.24315 - 1.23477) / (vnom * 85) * 1e6, rel=1e-6)
+    assert figures["vref_v"] == pytest.approx(1.2385)
+
+
+def test_calib_dead_mid_code_fails():
+    text = (CASES / "calib_held_dead_mid.log").read_text()
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text))
+    # stalled with the start-up injection balancing the sink
+    stalled = text.replace("mid_vref = 0\n", "mid_vref = 0.30\n")
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(stalled))
+    # further out than the trim range can reach
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(stalled.replace("mid_vref = 0.30\n", "mid_vref = 1.49\n")))
+
+
+def test_calib_calibrated_state_keeps_the_vref_window():
+    text = (CASES / "calib_held_high_mid.log").read_text()
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text.replace("trimmed_vref = 1.2385", "trimmed_vref = 1.2974")))
+    # one point of the TC sweep outside the window
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text.replace("sweep_point 40 1.23991", "sweep_point 40 1.29991")))
+
+
+def test_calib_held_log_missing_line_fails():
+    text = (CASES / "calib_held_high_mid.log").read_text()
+    with pytest.raises(MeasureError, match="mid_vb"):
+        calib.read_held(text.replace("mid_vb = 0.697830\n", ""))
+
+
+def test_calib_without_pdk_root_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt bgr_core vref va vb vss\n.ends\n")
+    setup = {"netlist": netlist, "folder": tmp_path}
+    for unset in (lambda: monkeypatch.delenv("PDK_ROOT", raising=False),
+                  lambda: monkeypatch.setenv("PDK_ROOT", "")):
+        unset()
+        with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+            calib.kit_cells(setup)
+    assert not (tmp_path / "kit_cells.spice").exists()
