@@ -235,8 +235,38 @@ def held_figures(values, sweep):
     }
 
 
-def main():
+# VREF = VA = VB = 0 is a DC solution of the held loop too
+DEAD_STATE = {"vref_end": 0.0, "va_end": 0.0, "vb_end": 0.0}
+
+
+def refused(values, sweep):
+    """1 when the held-code figures are refused as a dead or stalled loop, 0 when taken."""
+    try:
+        held_figures(values, sweep)
+    except measure.MeasureError as error:
+        if "dead or stalled" not in str(error):
+            raise
+        return 1
+    return 0
+
+
+def dead_start(setup):
+    """The held-code analyses of a calibrated part, started from the dead state."""
+    code, _ = calibrate(setup)
+    values, sweep = held_analyses(setup, code, DEAD_STATE)
+    print(f"code = {code}")
+    print(f"dead_start_trimmed_vref_v = {values['trimmed_vref']:.6g}")
+    print(f"dead_start_mid_vref_v = {values['mid_vref']:.6g}")
+    print(f"dead_start_refused = {refused(values, sweep)}")
+
+
+def main(arguments):
     setup = environment()
+    if arguments == ["dead_start"]:
+        dead_start(setup)
+        return
+    if arguments:
+        raise measure.MeasureError(f"unknown arguments {arguments}")
     code, state = calibrate(setup)
     values, sweep = held_analyses(setup, code, state)
     print(f"code = {code}")
@@ -246,6 +276,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (measure.MeasureError, subprocess.TimeoutExpired) as error:
         sys.exit(f"calib: {error}")

@@ -284,3 +284,16 @@ def test_calib_without_pdk_root_fails(monkeypatch, tmp_path):
         with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
             calib.kit_cells(setup)
     assert not (tmp_path / "kit_cells.spice").exists()
+
+
+def test_calib_refused_verdict():
+    live = (CASES / "calib_held_high_mid.log").read_text()
+    assert calib.refused(*calib.read_held(live)) == 0
+    dead = (CASES / "calib_held_dead_mid.log").read_text()
+    assert calib.refused(*calib.read_held(dead)) == 1
+    # the dead state at the found code as well
+    dead = dead.replace("trimmed_vref = 1.2385", "trimmed_vref = 0")
+    assert calib.refused(*calib.read_held(dead)) == 1
+    # any other fault is no verdict
+    with pytest.raises(MeasureError, match="not finite"):
+        calib.refused(*calib.read_held(live.replace("mid_va = 0.693130", "mid_va = 1e999")))
