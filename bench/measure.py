@@ -257,5 +257,5 @@ def dac_figures(levels):
     if lsb == 0:
         raise MeasureError("DAC range is zero")
     dnl = steps / lsb - 1
-    return {"lsb": float(lsb), "dnl_worst": float(np.max(np.abs(dnl))),
+    return {"lsb": float(lsb), "dnl_worst": worst_magnitude(dnl),
             "worst_code": int(np.argmax(np.abs(dnl)))}

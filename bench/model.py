@@ -245,6 +245,15 @@ def resistor_noise_check(density, resistance, temp):
 
 # figures
 
+def vref_error_mv(model_vref, transistor_vref):
+    """Worst model error against the transistors over temperature, in mV."""
+    model_vref = measure.finite(model_vref, "model VREF")
+    transistor_vref = measure.finite(transistor_vref, "transistor VREF")
+    if model_vref.shape != transistor_vref.shape:
+        raise measure.MeasureError("model and transistor VREF differ in length")
+    return measure.worst_magnitude(model_vref - transistor_vref) * 1e3
+
+
 def model_figures(corner_temp, code, values, sweep, steps, blocks, noise, resistor_noise):
     """Every figure of the bench, from the parsed transistor runs."""
     temps = np.array(sweep["temp"], dtype=float)
@@ -274,11 +283,11 @@ def model_figures(corner_temp, code, values, sweep, steps, blocks, noise, resist
         parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, vos_mid, lsb,
                                        beta_at(blocks, corner_temp), DRAWS, SEED)
         return {
-            "error_mv": model.error_mv(curve["vref"], transistor_vref),
+            "error_mv": vref_error_mv(curve["vref"], transistor_vref),
             "vref_3sigma_pct": model.spread_3sigma_pct(parts["vref"]),
             "noise_uvrms": model.noise_estimate_uvrms(*noise, *NOISE_BAND),
             "code_model": int(model.sar_search(vos_mid, lsb)),
-            "error_fixed_offset_mv": model.error_mv(fixed["vref"], transistor_vref),
+            "error_fixed_offset_mv": vref_error_mv(fixed["vref"], transistor_vref),
             "lsb_mv": lsb * 1e3,
             "offset_gain": transistor_gain,
             "offset_gain_model": model_gain,

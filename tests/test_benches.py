@@ -297,3 +297,15 @@ def test_calib_refused_verdict():
     # any other fault is no verdict
     with pytest.raises(MeasureError, match="not finite"):
         calib.refused(*calib.read_held(live.replace("mid_va = 0.693130", "mid_va = 1e999")))
+
+
+def test_model_vref_error_is_a_magnitude_both_orders():
+    from bench import model as model_bench
+    # -3 mV at one temperature beats +1 mV at the other, in either order
+    assert model_bench.vref_error_mv([1.2330, 1.2370], [1.2360, 1.2360]) == pytest.approx(3.0, abs=1e-9)
+    assert model_bench.vref_error_mv([1.2370, 1.2330], [1.2360, 1.2360]) == pytest.approx(3.0, abs=1e-9)
+    assert model_bench.vref_error_mv([1.2361, 1.2364], [1.2360, 1.2360]) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        model_bench.vref_error_mv([1.23, 1.24], [1.23])
+    with pytest.raises(MeasureError):
+        model_bench.vref_error_mv([1.23, float("nan")], [1.23, 1.24])
