@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -66,10 +67,47 @@ def offsets(axes):
     axes.grid(True, alpha=0.3)
 
 
+TC_SEEDS = 20
+MID_CODE = 31.5
+
+
+def tc_seeds(runs):
+    """Distance of the found code from mid range and tc_ppm of each tt mismatch seed."""
+    folders = sorted(runs.glob("calib/tt_sample_*"))
+    if len(folders) != TC_SEEDS:
+        raise measure.MeasureError(f"{len(folders)} calib seeds at tt in {runs}, not {TC_SEEDS}")
+    distance, tc = [], []
+    for folder in folders:
+        try:
+            text = (folder / "command.log").read_text()
+        except OSError as error:
+            raise measure.MeasureError(f"{folder.name}: {error}") from error
+        values = measure.read_figures(text, ["code", "tc_ppm"])
+        distance.append(abs(values["code"] - MID_CODE))
+        tc.append(values["tc_ppm"])
+    return np.array(distance), np.array(tc)
+
+
+def tc_against_code(axes):
+    distance, tc = tc_seeds(RUNS)
+    slope, offset = np.polyfit(distance, tc, 1)
+    axes.scatter(distance, tc, s=14, label="seed")
+    line = np.array([0, distance.max()])
+    axes.plot(line, offset + slope * line, color="gray", linewidth=0.8,
+              label=f"fit, {slope:.1f} ppm/C a code")
+    axes.axhline(100, color="red", linewidth=0.8, label="tc_worst_seed limit")
+    axes.set_xlabel("|code - 31.5|")
+    axes.set_ylabel("box TC, 0 to 85 C (ppm/C)")
+    axes.set_title(f"TC against trim code, {len(tc)} mismatch seeds at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+
+
 def main():
     for name, draw, size in (("vref_temperature", vref_against_temperature, (6, 4)),
                              ("powerup", power_up, (7, 4)),
-                             ("offset_seeds", offsets, (6, 4))):
+                             ("offset_seeds", offsets, (6, 4)),
+                             ("tc_code", tc_against_code, (6, 4))):
         figure, axes = plt.subplots(figsize=size)
         draw(axes)
         figure.tight_layout()

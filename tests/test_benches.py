@@ -309,3 +309,47 @@ def test_model_vref_error_is_a_magnitude_both_orders():
         model_bench.vref_error_mv([1.23, 1.24], [1.23])
     with pytest.raises(MeasureError):
         model_bench.vref_error_mv([1.23, float("nan")], [1.23, 1.24])
+
+
+def load_plots():
+    import importlib.util
+    path = pathlib.Path(__file__).parent.parent / "doc" / "plots.py"
+    spec = importlib.util.spec_from_file_location("plots", path)
+    plots = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plots)
+    return plots
+
+
+def write_seeds(runs, codes):
+    for sample, code in enumerate(codes, 1):
+        folder = runs / "calib" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"code = {code}\nvos_residual_mv = 0.1\ntc_ppm = {10 + 9 * abs(code - 31.5):g}\n")
+
+
+def test_tc_plot_seeds_known_answer(tmp_path):
+    plots = load_plots()
+    codes = [31, 32, 24, 39] + [30] * 16
+    write_seeds(tmp_path, codes)
+    distance, tc = plots.tc_seeds(tmp_path)
+    assert sorted(distance) == sorted(abs(code - 31.5) for code in codes)
+    # a line through the seeds gives back 9 ppm/C a code and 10 ppm/C at mid range
+    slope, offset = np.polyfit(distance, tc, 1)
+    assert slope == pytest.approx(9.0, rel=1e-9)
+    assert offset == pytest.approx(10.0, rel=1e-9)
+
+
+def test_tc_plot_missing_or_garbled_seed_fails(tmp_path):
+    plots = load_plots()
+    write_seeds(tmp_path / "short", [31] * 19)
+    with pytest.raises(MeasureError, match="19 calib seeds"):
+        plots.tc_seeds(tmp_path / "short")
+    write_seeds(tmp_path / "lost", [31] * 20)
+    (tmp_path / "lost/calib/tt_sample_7/command.log").unlink()
+    with pytest.raises(MeasureError, match="tt_sample_7"):
+        plots.tc_seeds(tmp_path / "lost")
+    write_seeds(tmp_path / "garbled", [31] * 20)
+    (tmp_path / "garbled/calib/tt_sample_3/command.log").write_text("code = 31\ntc_ppm = x\n")
+    with pytest.raises(MeasureError, match="tc_ppm"):
+        plots.tc_seeds(tmp_path / "garbled")
