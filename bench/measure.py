@@ -97,9 +97,9 @@ def check_vref(vref, window=VREF_WINDOW):
     return vref
 
 
-def offset_mv(va, vb, vref):
+def offset_mv(va, vb, vref, window=VREF_WINDOW):
     """Magnitude of the closed-loop input offset VA - VB in mV."""
-    check_vref(vref)
+    check_vref(vref, window)
     values = finite([va, vb], "offset")
     return abs(values[0] - values[1]) * 1e3
 
@@ -299,5 +299,5 @@ def dac_figures(levels):
     if lsb == 0:
         raise MeasureError("DAC range is zero")
     dnl = steps / lsb - 1
-    return {"lsb": float(lsb), "dnl_worst": float(np.max(np.abs(dnl))),
+    return {"lsb": float(lsb), "dnl_worst": worst_magnitude(dnl),
             "worst_code": int(np.argmax(np.abs(dnl)))}

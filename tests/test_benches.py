@@ -1,7 +1,10 @@
+import pathlib
+
 import numpy as np
 import pytest
 
-from bench import calib, post_dac, post_startup
+from bench import calib, post_dac, post_startup, post_startup_loop
+from bench import measure
 from bench.measure import MeasureError
 
 VDD = 1.8
@@ -64,6 +67,68 @@ def test_power_up_half_level_trim_fails():
     data["trim3"][-1] = VDD / 2
     with pytest.raises(MeasureError, match="no logic level"):
         post_startup.power_up_figures(data, VDD)
+
+
+def loop_start_record(tau=0.5e-6, vref_final=1.236, por_pulses=1, code=31):
+    time = np.linspace(0, 200e-6, 20001)
+    vref = vref_final * (1 - np.exp(-np.maximum(time - 10e-6, 0) / tau))
+    por = np.where(time > 12e-6, VDD, 0.0)
+    if por_pulses == 2:
+        por = np.where((time > 30e-6) & (time < 31e-6), 0.0, por)
+    data = {"scale": time, "vref": vref, "por_n": por, "isup": np.full_like(time, -25e-6)}
+    for bit in range(6):
+        data[f"trim{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    return data
+
+
+def test_loop_start_known_answer():
+    figures = post_startup_loop.start_figures(loop_start_record(tau=2e-6), VDD)
+    # within 1 percent after tau ln 100 from the end of the ramp
+    assert figures["settle_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+    assert figures["por_edges"] == 1
+    assert figures["vref_v"] == pytest.approx(1.236, abs=1e-6)
+    assert figures["code"] == 31
+    assert post_startup_loop.start_figures(loop_start_record(code=32), VDD)["code"] == 32
+
+
+def test_loop_start_counts_a_second_por_edge():
+    figures = post_startup_loop.start_figures(loop_start_record(por_pulses=2), VDD)
+    assert figures["por_edges"] == 2
+
+
+def test_loop_start_never_settles_fails():
+    data = loop_start_record()
+    # a loop that rings with 3 percent to the end of the record
+    data["vref"] = data["vref"] * (1 + 0.03 * np.sin(2 * np.pi * data["scale"] / 7e-6))
+    with pytest.raises(MeasureError, match="never settles"):
+        post_startup_loop.start_figures(data, VDD)
+
+
+def test_loop_start_dead_loop_fails():
+    data = loop_start_record(vref_final=0.3)
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        post_startup_loop.start_figures(data, VDD)
+
+
+def test_loop_start_missing_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError, match="startup_loop.dat"):
+        post_startup_loop.main()
+
+
+def test_loop_start_from_the_file(monkeypatch, tmp_path, capsys):
+    data = loop_start_record(tau=2e-6)
+    columns = []
+    for name in post_startup_loop.WAVES:
+        columns += [data["scale"], data[name]]
+    np.savetxt(tmp_path / "startup_loop.dat", np.column_stack(columns))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post_startup_loop.main()
+    figures = measure.read_figures(capsys.readouterr().out, ["settle_us", "por_edges", "vref_v"])
+    assert figures["settle_us"] == pytest.approx(2 * np.log(100), abs=0.02)
+    assert figures["por_edges"] == 1
 
 
 def dac_text(points, names):
@@ -164,3 +229,127 @@ def test_garbled_point_line_fails():
     text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS)
     with pytest.raises(MeasureError, match="unparsed line"):
         calib.sweep_points(text.replace("sweep_point 40 1.236 0", "sweep_point 40 nan 0"))
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_calib_mid_code_outside_vref_window_is_measured():
+    # 4.70 mV untrimmed puts VREF at 1.297 V at mid code, within the trim range
+    values, sweep = calib.read_held((CASES / "calib_held_high_mid.log").read_text())
+    figures = calib.held_figures(values, sweep)
+    assert figures["vos_untrimmed_mv"] == pytest.approx(4.70, abs=1e-6)
+    assert figures["vos_residual_mv"] == pytest.approx(0.192, abs=1e-6)
+    assert figures["vos_residual_signed_mv"] == pytest.approx(-0.192, abs=1e-6)
+    vnom = 1.23826 + (1.23884 - 1.23826) * 2 / 5
+    assert figures["tc_ppm"] == pytest.approx((1.24315 - 1.23477) / (vnom * 85) * 1e6, rel=1e-6)
+    assert figures["vref_v"] == pytest.approx(1.2385)
+
+
+def test_calib_dead_mid_code_fails():
+    text = (CASES / "calib_held_dead_mid.log").read_text()
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text))
+    # stalled with the start-up injection balancing the sink
+    stalled = text.replace("mid_vref = 0\n", "mid_vref = 0.30\n")
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(stalled))
+    # further out than the trim range can reach
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(stalled.replace("mid_vref = 0.30\n", "mid_vref = 1.49\n")))
+
+
+def test_calib_calibrated_state_keeps_the_vref_window():
+    text = (CASES / "calib_held_high_mid.log").read_text()
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text.replace("trimmed_vref = 1.2385", "trimmed_vref = 1.2974")))
+    # one point of the TC sweep outside the window
+    with pytest.raises(MeasureError, match="dead or stalled"):
+        calib.held_figures(*calib.read_held(text.replace("sweep_point 40 1.23991", "sweep_point 40 1.29991")))
+
+
+def test_calib_held_log_missing_line_fails():
+    text = (CASES / "calib_held_high_mid.log").read_text()
+    with pytest.raises(MeasureError, match="mid_vb"):
+        calib.read_held(text.replace("mid_vb = 0.697830\n", ""))
+
+
+def test_calib_without_pdk_root_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt bgr_core vref va vb vss\n.ends\n")
+    setup = {"netlist": netlist, "folder": tmp_path}
+    for unset in (lambda: monkeypatch.delenv("PDK_ROOT", raising=False),
+                  lambda: monkeypatch.setenv("PDK_ROOT", "")):
+        unset()
+        with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+            calib.kit_cells(setup)
+    assert not (tmp_path / "kit_cells.spice").exists()
+
+
+def test_calib_refused_verdict():
+    live = (CASES / "calib_held_high_mid.log").read_text()
+    assert calib.refused(*calib.read_held(live)) == 0
+    dead = (CASES / "calib_held_dead_mid.log").read_text()
+    assert calib.refused(*calib.read_held(dead)) == 1
+    # the dead state at the found code as well
+    dead = dead.replace("trimmed_vref = 1.2385", "trimmed_vref = 0")
+    assert calib.refused(*calib.read_held(dead)) == 1
+    # any other fault is no verdict
+    with pytest.raises(MeasureError, match="not finite"):
+        calib.refused(*calib.read_held(live.replace("mid_va = 0.693130", "mid_va = 1e999")))
+
+
+def test_model_vref_error_is_a_magnitude_both_orders():
+    from bench import model as model_bench
+    # -3 mV at one temperature beats +1 mV at the other, in either order
+    assert model_bench.vref_error_mv([1.2330, 1.2370], [1.2360, 1.2360]) == pytest.approx(3.0, abs=1e-9)
+    assert model_bench.vref_error_mv([1.2370, 1.2330], [1.2360, 1.2360]) == pytest.approx(3.0, abs=1e-9)
+    assert model_bench.vref_error_mv([1.2361, 1.2364], [1.2360, 1.2360]) == pytest.approx(0.4, abs=1e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        model_bench.vref_error_mv([1.23, 1.24], [1.23])
+    with pytest.raises(MeasureError):
+        model_bench.vref_error_mv([1.23, float("nan")], [1.23, 1.24])
+
+
+def load_plots():
+    import importlib.util
+    path = pathlib.Path(__file__).parent.parent / "doc" / "plots.py"
+    spec = importlib.util.spec_from_file_location("plots", path)
+    plots = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plots)
+    return plots
+
+
+def write_seeds(runs, codes):
+    for sample, code in enumerate(codes, 1):
+        folder = runs / "calib" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"code = {code}\nvos_residual_mv = 0.1\ntc_ppm = {10 + 9 * abs(code - 31.5):g}\n")
+
+
+def test_tc_plot_seeds_known_answer(tmp_path):
+    plots = load_plots()
+    codes = [31, 32, 24, 39] + [30] * 16
+    write_seeds(tmp_path, codes)
+    distance, tc = plots.tc_seeds(tmp_path)
+    assert sorted(distance) == sorted(abs(code - 31.5) for code in codes)
+    # a line through the seeds gives back 9 ppm/C a code and 10 ppm/C at mid range
+    slope, offset = np.polyfit(distance, tc, 1)
+    assert slope == pytest.approx(9.0, rel=1e-9)
+    assert offset == pytest.approx(10.0, rel=1e-9)
+
+
+def test_tc_plot_missing_or_garbled_seed_fails(tmp_path):
+    plots = load_plots()
+    write_seeds(tmp_path / "short", [31] * 19)
+    with pytest.raises(MeasureError, match="19 calib seeds"):
+        plots.tc_seeds(tmp_path / "short")
+    write_seeds(tmp_path / "lost", [31] * 20)
+    (tmp_path / "lost/calib/tt_sample_7/command.log").unlink()
+    with pytest.raises(MeasureError, match="tt_sample_7"):
+        plots.tc_seeds(tmp_path / "lost")
+    write_seeds(tmp_path / "garbled", [31] * 20)
+    (tmp_path / "garbled/calib/tt_sample_3/command.log").write_text("code = 31\ntc_ppm = x\n")
+    with pytest.raises(MeasureError, match="tc_ppm"):
+        plots.tc_seeds(tmp_path / "garbled")
