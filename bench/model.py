@@ -308,7 +308,8 @@ def main():
     # transistors: calibrate, hold, sweep
     code, state = calib.calibrate(setup)
     values, sweep = calib.held_analyses(setup, code, state)
-    for value in [values["mid_vref"], values["trimmed_vref"], *sweep["vref"]]:
+    measure.check_vref(values["mid_vref"], calib.UNTRIMMED_WINDOW)
+    for value in [values["trimmed_vref"], *sweep["vref"]]:
         measure.check_vref(value)
 
     # trim step, noise and VA - VB at the held code, then the blocks alone
