@@ -30,8 +30,9 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
      - blocks the start-up proof
      - ``bgr_startup`` senses VREF with hysteresis (release about 0.9 V, engage about
        0.8 V) and injects more than the sink and network draw.
-     - ``startup_loop`` bench (cal held low, mid code), rows ``startup_loop_settle`` and
-       ``startup_loop_por_edges``; ``startup`` row ``startup_por_edges``.
+     - ``startup_loop`` bench (cal held low) at codes 31 and 32, rows ``startup_loop_settle``
+       and ``startup_loop_por_edges``; ``startup`` row ``startup_por_edges``. The review's
+       extra condition (ss, 1.71 V, 85 C) is a crossing run, not a sign-off corner.
    * - R3
      - A model that re-decides the trim code picks the neighbouring code in 25 to 50 % of
        corners, about 4.5 mV at VREF against a 1.5 mV row.
@@ -49,7 +50,11 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
      - Every operating point starts from a ``.nodeset`` of the calibrated state, and every
        figure taken there is refused unless VREF lies in 1.15 to 1.29 V.
      - ``tests/test_measure.py::test_dead_loop_log_fails`` (VREF 0.30 V, VA - VB =
-       0.002 mV); ``calib``, ``loop`` and ``psrr`` refuse a VREF outside the window.
+       0.002 mV); ``calib``, ``loop`` and ``psrr`` refuse a VREF outside the window. The
+       planned copy of the calib bench started from VREF = VA = VB = 0 is the ``calib_dead``
+       bench, row ``calib_dead_start_refused``. It is a listed miss on ``signoff/pending``:
+       from that start the operating points land on the live state, because the start-up
+       injection leaves the held loop no dead solution, so there is nothing to refuse.
    * - R5
      - A logic-gate comparator trips near VDD/2, 0.4 V from the closed-loop output, a
        one-sided 0.2 mV error at the input.
@@ -66,14 +71,16 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
      - 4 um^2 DAC units give sigma_DNL of 0.38 LSB at the 31 to 32 carry.
      - eats the offset margin
      - Units of at least 16 um^2, one instance a unit.
-     - ``dac`` bench with mismatch seeds, row ``dac_dnl``.
+     - ``dac_loop`` bench, row ``dac_dnl`` with nominal devices and row ``dac_dnl_seeds``
+       over 10 mismatch seeds at tt.
    * - R8
      - The trim step tracks n VT while the Vth offset it cancels is flat, so a part trimmed
        by 4.5 mV drifts to 130 to 150 ppm/C.
      - misses the worst-seed TC (stretch)
      - A temperature-flat idac reference, once the binding rows hold.
-     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed`` (worst seed 92 ppm/C,
-       met); the fix is not built.
+     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed``, and the plot of TC
+       against the code's distance from mid range (``doc/tc_code.png``); the fix is not
+       built.
    * - R9
      - The plan's offset gain (11.6) and VREF would have put VREF near 1.265 V.
      - would fail the VREF rows
@@ -84,10 +91,12 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
    * - S1
      - A signed VA - VB of -3 mV passes a max-only 0.5 mV row while VREF moves by 33 mV.
      - false pass on the main figure
-     - ``vos_residual_mv``, ``vos_untrimmed_mv`` (and the model error, when built) are
-       magnitudes, and a worst is taken after the absolute value.
+     - ``vos_residual_mv``, ``vos_untrimmed_mv`` and the model bench's ``error_mv`` are
+       magnitudes, and a worst is taken after the absolute value
+       (``measure.worst_magnitude``, used by the model bench and ``measure.dac_figures``).
      - ``tests/test_measure.py::test_offset_is_a_magnitude`` and
-       ``test_worst_magnitude_both_orders``.
+       ``test_worst_magnitude_both_orders``;
+       ``tests/test_model.py::test_error_is_a_magnitude_and_worst_after_abs``.
    * - S2
      - Cc left uncharged in cal mode lets VREF dip to about 0.7 V for 0.2 us when the loop
        closes at ss_cold, below the 0.8 V engage level.
@@ -97,3 +106,70 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
        shorter than about 1 us.
      - ``startup`` row ``startup_por_edges`` (exactly one por_n edge through the close);
        ``bench/startup_block.sp`` dip case.
+   * - L1
+     - The loop bench injected a voltage at the op-amp output, whose DC impedance (about
+       675 kOhm) is above the network's (about 180 kOhm). It read 62.7 dB of loop gain where
+       the loop has 49.4 dB, and 96 degrees with 100 pF more on VREF where the loop has 52.
+     - false pass on the phase margin row
+     - The ``loop`` bench calibrates at its corner, holds the code and combines a voltage and
+       a current injection at one break (Middlebrook). ``opamp_ac`` reads the open-loop gain
+       at a gate, where a series source is exact.
+     - ``loop`` bench, row ``phase_margin`` (extracted op-amp);
+       ``tests/test_loop.py`` (a three-pole loop behind known impedances through the bench's
+       own code, with known phase and gain margins).
+   * - L2
+     - With a supply ramp of 500 us or slower the VREF detector released por_n while the
+       supply was low, and at ss_cold a 1 ms ramp gave a wrong code on every draw tried.
+     - wrong calibration in the field
+     - ``bgr_startup`` holds por_n low until the supply is also in range (a supply detector
+       with hysteresis).
+     - ``ramps`` bench (1 us, 10 us, 100 us and 1 ms ramps, one netlist a draw) at ss_cold
+       over 5 seeds, rows ``ramp_code_*`` and ``ramp_offset_*``; ``startup_block`` prints the
+       detector's trip points.
+   * - Ls1
+     - The power-up bench took steps of up to 170 ns through the 70 ns dip of VREF at the
+       close, so ``startup_close_dip`` was not resolved.
+     - row not measured
+     - 20 ns steps through the close.
+     - ``startup`` row ``startup_close_dip``.
+   * - Ls2
+     - The calib bench applied the vref window to the mid-code point too, so a part whose
+       untrimmed offset moved VREF past 1.29 V gave no figures.
+     - part dropped from the offset rows
+     - The mid-code point is judged against the window widened by what the trim range can
+       correct; the calibrated state keeps the vref window. The model bench does the same.
+     - ``tests/test_benches.py`` with ``tests/cases/calib_held_high_mid.log`` and
+       ``calib_held_dead_mid.log``.
+   * - Ls3
+     - The half-unit fault patch said the half-unit never changes sides, while with it both
+       switches follow cal.
+     - misleading fault
+     - The patch's first lines say what it does.
+     - ``tests/faults/half_unit_gate.patch``, which must fail ``dac_half_shift``.
+   * - Ls4
+     - This table claimed DAC mismatch runs that did not exist, and a DNL test could not
+       tell max(dnl) from max(abs(dnl)).
+     - coverage claimed and absent
+     - Row ``dac_dnl_seeds``; a DNL case with unequal positive and negative steps in both
+       orders.
+     - ``dac_loop`` over 10 seeds; ``tests/test_measure.py``.
+   * - Ls5
+     - The bias generator's comment gave the mirror pfets as near weak inversion, where they
+       sit at VSG 1.205 V against 0.97 V (gm/ID 7.5).
+     - wrong sizing reason
+     - Comment corrected.
+     - ``ip/bgr_bias.spice``, read against the ``bias`` bench.
+   * - Ls6
+     - Measured and not acted on: 0.1 to 10 Hz noise of about 142 uV rms at VREF, and an
+       op-amp tail with 68 mV of VDS margin at ff_hot.
+     - no row missed
+     - None yet. Noise has no limit and is printed; gain and GBW hold at the corners and
+       crossings.
+     - stretch row ``noise``; ``opamp_ac`` prints the tail VDS at each crossing.
+   * - D1
+     - Planted layout fault: the lvtn marker left off the input pair, which then extracts as
+       nfet_01v8.
+     - a slip in drawing
+     - Caught by LVS.
+     - ``tests/faults/pair_without_lvtn.patch`` in ``signoff/opamp.toml``, which must fail
+       ``lvs``.
