@@ -1,8 +1,10 @@
 * power-up circuit of the startup deck and the calib bench: the IP with its load, supply ramp,
 * clock and logic. The including deck gives bgr_top, the d_cosim model 'calibration' and
 * the parameter r_logic.
-* supply ramp, 10 us, through the bench supply's resistance
-Vsup vsrc 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+* supply ramp through the bench supply's resistance, 10 us unless the deck sets ramp after
+* the include
+.param ramp=10u
+Vsup vsrc 0 dc {vdd} ac 1 pwl(0 0 {ramp} {vdd})
 Rsup vsrc vdd 10
 Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top
 

@@ -1,4 +1,4 @@
-bgr_startup: power-up with the bias and core, thresholds, reset filter, idle current
+bgr_startup: power-up with the bias and core, thresholds, reset filter, supply detector, idle current
 
 * power-up: start-up, bias and core, no op-amp, cal high
 Vsup vsrc 0 pwl(0 0 10u {vdd})
@@ -41,10 +41,20 @@ Vsupbd vddbd 0 {vdd}
 Xbias_d vddbd 0 kick_d 0 0 0 0 0 bgr_bias
 Xlogic_d por_d 0 0 vddd vddd rst_d sky130_fd_sc_hd__buf_1
 
+* supply detector: vdd triangle from 1.0 to 1.95 V and back, vref at 1.235 V from 15 us. The
+* bias shares the triangle, because kick follows vdd, and gets its kick while vref is low.
+Vsups supsrc 0 pwl(0 0 10u 1.0 100u 1.95 190u 1.0 200u 1.0)
+Rsups supsrc vdds 10
+Vrefs refsrc 0 pwl(0 0 15u 0 15.02u 1.235)
+Rrefs refsrc vref_s 1k
+Xstart_s vdds 0 vref_s kick_s por_s bgr_startup
+Xbias_s vdds 0 kick_s 0 0 0 0 0 bgr_bias
+Xlogic_s por_s 0 0 vdds vdds rst_s sky130_fd_sc_hd__buf_1
+
 .control
 set num_threads=1
 save v(vdd) v(vref) v(por_n) i(vstart) v(trisrc) v(vref_t) v(xstart_t.sense) v(vddt)
-+ v(por_d) v(xstart_d.sense) v(vddd) i(vsupd)
++ v(por_d) v(xstart_d.sense) v(vddd) i(vsupd) v(vdds) v(xstart_s.supply_ok) v(por_s)
 tran 10n 200u 0 50n
 linearize
 
@@ -116,5 +126,25 @@ echo "brownout_por_min_v = $&brownout_por_min_v"
 echo "brownout_por_end_v = $&brownout_por_end_v"
 echo "reset_delay_us = $&reset_delay_us"
 echo "startup_idd_ua = $&startup_idd_ua"
+
+* supply detector: vdd where supply_ok and por_n cross half of vdd, up and down
+let ok = v(xstart_s.supply_ok) gt v(vdds)/2
+let ok_up = ((ok[1,n-1] - ok[0,n-2]) gt 0) * (t gt 20u) * (t lt 100u)
+let ok_down = ((ok[0,n-2] - ok[1,n-1]) gt 0) * (t gt 100u)
+let supply_up_v = vecmax(ok_up*v(vdds)[1,n-1])
+let supply_down_v = vecmax(ok_down*v(vdds)[1,n-1])
+let supply_up_edges = mean(ok_up)*(n-1)
+let supply_down_edges = mean(ok_down)*(n-1)
+let por_s_high = v(por_s) gt v(vdds)/2
+let por_s_up = ((por_s_high[1,n-1] - por_s_high[0,n-2]) gt 0) * (t gt 20u) * (t lt 100u)
+let por_s_down = ((por_s_high[0,n-2] - por_s_high[1,n-1]) gt 0) * (t gt 100u)
+let supply_por_up_v = vecmax(por_s_up*v(vdds)[1,n-1])
+let supply_por_down_v = vecmax(por_s_down*v(vdds)[1,n-1])
+echo "supply_up_v = $&supply_up_v"
+echo "supply_down_v = $&supply_down_v"
+echo "supply_up_edges = $&supply_up_edges"
+echo "supply_down_edges = $&supply_down_edges"
+echo "supply_por_up_v = $&supply_por_up_v"
+echo "supply_por_down_v = $&supply_por_down_v"
 .endc
 .end

@@ -1,4 +1,4 @@
-* bgr_startup: vref Schmitt detector, core injection, bias kick and filtered reset
+* bgr_startup: vref Schmitt detector, supply detector, core injection, bias kick and filtered reset
 .subckt bgr_startup vdd vss vref kick por_n
 
 * vref detector, sense high while engaged
@@ -37,9 +37,52 @@ XMK6 k5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 p
 * once released: with every gate on engage they floated, and operating points found them at
 * -0.4 V with the stack conducting, a false solution that moved the bias.
 
+* supply detector
+* Supply ok means that vdd exceeds the VSG of the bias pfets by a margin, so the bias and the
+* hold source have their headroom. We compare currents: XMPD sees 12/17 of vdd as VSG, and the
+* XMNQ stack sinks a quarter of XMPC's copy of the bias, which sees vdd - kick. Comparing vdd against
+* vref instead fails, because with cal high vref only reaches its final value near 1.6 V and
+* vref/vdd peaks at 0.75 to 0.79 around 1.45 V, so no divider ratio separates a low supply.
+XRD0 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD3 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD4 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD5 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD6 d6 d7 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD7 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD8 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD9 d9 d10 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD10 d10 d11 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD11 d11 tap vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD12 tap d13 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD13 d13 d14 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD14 d14 low vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD15 low d16 vss sky130_fd_pr__res_high_po w=0.35 l=800
+XRD16 d16 vss vss sky130_fd_pr__res_high_po w=0.35 l=800
+* 17 units of 0.74 MOhm, 0.14 uA at 1.8 V. The narrowest poly keeps the area down.
+* tap at 5/17 of vdd, and 3/15 once ok shorts the lower two units, for the hysteresis
+XMHY low supply_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD vsense tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same size as XMPC, so the two compare VSG
+XMNQ1 vsense bias_n q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ2 q1 bias_n q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ3 q2 bias_n q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQ4 q3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four XMNB units in series sink a quarter of XMPC's current, which is all that flows while ok
+Xinv5 vsense vss vss vdd vdd supply_low sky130_fd_sc_hd__inv_1
+Xinv6 supply_low vss vss vdd vdd supply_ok sky130_fd_sc_hd__inv_1
+XCFB tap supply_low sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* About 20 fF, so the edge of supply_low moves tap by some 0.1 V the right way at once. Without
+* it the inverter's own Miller kick on vsense made supply_ok chatter at the trip, because the
+* divider takes about 0.4 us to carry the hysteresis to tap.
+
+* release needs vref and the supply
+Xhold engage_n supply_ok vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
+
 * reset filter, 1.5 us to assert, 1 to 2 us to release, lower pull-downs always on
-XMFP filt engage vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMFN1 filt engage f1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMFP filt hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMFN1 filt hold f1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMFN2 f1 vdd f2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMFN3 f2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XCF1 vss filt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -53,4 +96,6 @@ Xinv4 filt_n vss vss vdd vdd por_n sky130_fd_sc_hd__inv_1
 * wire estimate
 Cws sense vss 3f
 Cwf filt vss 3f
+Cwv vsense vss 3f
+Cwt tap vss 5f
 .ends bgr_startup
