@@ -37,12 +37,12 @@ XMK6 k5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 p
 * once released: with every gate on engage they floated, and operating points found them at
 * -0.4 V with the stack conducting, a false solution that moved the bias.
 
-* supply detector
-* Supply ok means that vdd exceeds the VSG of the bias pfets by a margin, so the bias and the
-* hold source have their headroom. We compare currents: XMPD sees 12/17 of vdd as VSG, and the
-* XMNQ stack sinks a quarter of XMPC's copy of the bias, which sees vdd - kick. Comparing vdd against
-* vref instead fails, because with cal high vref only reaches its final value near 1.6 V and
-* vref/vdd peaks at 0.75 to 0.79 around 1.45 V, so no divider ratio separates a low supply.
+* supply detector, supply_ok high once the bias has its headroom
+* We compare the VSG of XMPD, 12/17 of vdd, against that of XMPC, vdd - kick, as currents, so
+* supply_ok rises near 1.5 V and falls near 1.3 V (startup_block). A divided vdd against vref
+* cannot do this: with cal high vref is still 3 to 7 percent low at 1.55 V, and vref/vdd peaks
+* at 0.75 to 0.79 near 1.45 V, so any ratio that trips below 1.71 V at the cold corner also
+* passes a supply of about 1.3 V.
 XRD0 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=800
 XRD1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=800
 XRD2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=800
@@ -60,8 +60,8 @@ XRD13 d13 d14 vss sky130_fd_pr__res_high_po w=0.35 l=800
 XRD14 d14 low vss sky130_fd_pr__res_high_po w=0.35 l=800
 XRD15 low d16 vss sky130_fd_pr__res_high_po w=0.35 l=800
 XRD16 d16 vss vss sky130_fd_pr__res_high_po w=0.35 l=800
-* 17 units of 0.74 MOhm, 0.14 uA at 1.8 V. The narrowest poly keeps the area down.
-* tap at 5/17 of vdd, and 3/15 once ok shorts the lower two units, for the hysteresis
+* 17 units of 0.8 MOhm, 0.13 uA at 1.8 V, narrowest poly for the area
+* tap at 5/17 of vdd, 3/15 once supply_ok shorts the lower two units
 XMHY low supply_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPD vsense tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same size as XMPC, so the two compare VSG
@@ -69,13 +69,13 @@ XMNQ1 vsense bias_n q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 XMNQ2 q1 bias_n q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNQ3 q2 bias_n q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNQ4 q3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* four XMNB units in series sink a quarter of XMPC's current, which is all that flows while ok
+* four XMNB units in series, a quarter of XMPC's current, which is all that flows while ok
 Xinv5 vsense vss vss vdd vdd supply_low sky130_fd_sc_hd__inv_1
 Xinv6 supply_low vss vss vdd vdd supply_ok sky130_fd_sc_hd__inv_1
 XCFB tap supply_low sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* About 20 fF, so the edge of supply_low moves tap by some 0.1 V the right way at once. Without
-* it the inverter's own Miller kick on vsense made supply_ok chatter at the trip, because the
-* divider takes about 0.4 us to carry the hysteresis to tap.
+* About 20 fF, so the edge of supply_low moves tap the right way at once. Without it the
+* inverter's Miller kick on vsense made supply_ok chatter at the trip, because the divider takes
+* about 0.4 us to carry the hysteresis to tap.
 
 * release needs vref and the supply
 Xhold engage_n supply_ok vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
