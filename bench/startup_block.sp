@@ -128,23 +128,32 @@ echo "reset_delay_us = $&reset_delay_us"
 echo "startup_idd_ua = $&startup_idd_ua"
 
 * supply detector: vdd where supply_ok and por_n cross half of vdd, up and down
+* A trip point is printed only if its edge happened, so a detector that never trips has no figure.
 let ok = v(xstart_s.supply_ok) gt v(vdds)/2
 let ok_up = ((ok[1,n-1] - ok[0,n-2]) gt 0) * (t gt 20u) * (t lt 100u)
 let ok_down = ((ok[0,n-2] - ok[1,n-1]) gt 0) * (t gt 100u)
-let supply_up_v = vecmax(ok_up*v(vdds)[1,n-1])
-let supply_down_v = vecmax(ok_down*v(vdds)[1,n-1])
 let supply_up_edges = mean(ok_up)*(n-1)
 let supply_down_edges = mean(ok_down)*(n-1)
+let supply_up_v = vecmax(ok_up*v(vdds)[1,n-1])
+let supply_down_v = vecmax(ok_down*v(vdds)[1,n-1])
 let por_s_high = v(por_s) gt v(vdds)/2
 let por_s_up = ((por_s_high[1,n-1] - por_s_high[0,n-2]) gt 0) * (t gt 20u) * (t lt 100u)
 let por_s_down = ((por_s_high[0,n-2] - por_s_high[1,n-1]) gt 0) * (t gt 100u)
 let supply_por_up_v = vecmax(por_s_up*v(vdds)[1,n-1])
 let supply_por_down_v = vecmax(por_s_down*v(vdds)[1,n-1])
-echo "supply_up_v = $&supply_up_v"
-echo "supply_down_v = $&supply_down_v"
 echo "supply_up_edges = $&supply_up_edges"
 echo "supply_down_edges = $&supply_down_edges"
-echo "supply_por_up_v = $&supply_por_up_v"
-echo "supply_por_down_v = $&supply_por_down_v"
+if supply_up_edges > 0
+  echo "supply_up_v = $&supply_up_v"
+end
+if supply_down_edges > 0
+  echo "supply_down_v = $&supply_down_v"
+end
+if vecmax(por_s_up) > 0
+  echo "supply_por_up_v = $&supply_por_up_v"
+end
+if vecmax(por_s_down) > 0
+  echo "supply_por_down_v = $&supply_por_down_v"
+end
 .endc
 .end
