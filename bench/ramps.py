@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from bench import calib, measure  # noqa: E402
 from bench.post_startup import WAVES, code_at_end  # noqa: E402
 
-# ramp name and time; the 10 us ramp is the one the system specifies and the reference
+# ramp names and times, with the specified 10 us ramp as the reference
 RAMPS = [("1us", 1e-6), ("10us", 10e-6), ("100us", 100e-6), ("1ms", 1e-3)]
 REFERENCE = "10us"
 
