@@ -164,3 +164,40 @@ Tracks through the MIM
 In one build of the layout the compensation capacitor's region was not counted in the height of
 its row, so the next row's met2 tracks and their vias ran through the MIM's bottom plate, and
 the vref port lost Cc. LVS failed on the vref net. The row's height now includes Cc and Rz, and the script asserts that no row overlaps them.
+
+Calibration on a slow supply ramp
+---------------------------------
+
+With a supply ramp of 500 us or more, the VREF detector released por_n while the supply was
+still low, because its trip point rides on vdd - |Vtp|, and the SAR decided on a rising supply.
+On the old start-up circuit the ``ramps`` bench at ss_cold gave codes 37, 7, 15, 7 and 7 after a
+1 ms ramp against 38, 31, 34, 32 and 28 after the 10 us ramp, with up to 9.2 mV of offset. por_n
+now also waits for ``supply_ok``.
+
+We first tried a divided vdd against VREF. It cannot work with cal high, because VREF is still
+3 to 7 percent low at 1.55 V and VREF/vdd peaks at 0.75 to 0.79 near 1.45 V, so any ratio that
+trips below 1.71 V at ss_cold also passes a supply near 1.3 V. The detector instead compares
+the bias pfet's VSG (vdd - kick) with 12/17 of vdd, as currents, so it tracks the headroom that
+the bias and the op-amp really need. It rises at 1.38 to 1.62 V and falls at 1.10 to 1.38 V
+over the sign-off corners and the crossings (``startup_block``), and all ramps of 1 us to 1 ms
+give the 10 us ramp's code at ss_cold over five seeds. At hot corners the release comes early
+enough that a 1 ms ramp can still move the code by one step (ss_hot_low, one seed of five), which
+the residual offset absorbs.
+
+Three things went wrong on the way. A quarter-current mirror made of one l=16 device was far
+from a quarter, and the first detector tripped at 1.1 to 1.25 V; the quarter is now four XMNB
+units in series and the tap moved from 4/16 to 5/17. The detector chattered at its trip (up to
+six edges at ff_hot), because the inverter's Miller kick pushed the weak sense node back while
+the divider took about 0.4 us to carry the hysteresis to its tap; a 20 fF MIM from supply_low to
+the tap now moves the tap at once. And with a 1 us ramp the codes came out up to 7 steps off,
+because por_n released before the bench clock's first edge at 5 us, and the RTL in d_cosim, which
+starts with rst_n already low, only resets at a clock edge. The bench clock now starts halfway up
+the ramp, as a system clock running through the ramp would.
+
+DAC steps over mismatch
+-----------------------
+
+With nominal devices the closed-loop DAC's worst step error is 0.02 LSB. Over 10 mismatch seeds
+at tt it is 0.10 to 0.38 LSB, mostly at the 31 to 32 carry, in line with the sigma that the
+unit area was chosen for (row ``dac_dnl_seeds``). The 0.5 LSB limit is met with less margin than
+the nominal figure suggests.
