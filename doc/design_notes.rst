@@ -178,9 +178,10 @@ We first tried a divided vdd against VREF. It cannot work with cal high, because
 3 to 7 percent low at 1.55 V and VREF/vdd peaks at 0.75 to 0.79 near 1.45 V, so any ratio that
 trips below 1.71 V at ss_cold also passes a supply near 1.3 V. The detector instead compares
 the bias pfet's VSG (vdd - kick) with 12/17 of vdd, as currents, so it tracks the headroom that
-the bias and the op-amp really need. It rises at 1.38 to 1.62 V and falls at 1.10 to 1.38 V
-over the sign-off corners and the crossings (``startup_block``), and all ramps of 1 us to 1 ms
-give the 10 us ramp's code at ss_cold over five seeds. At hot corners the release comes early
+the bias and the op-amp really need. With it por_n rises at a supply of 1.38 to 1.62 V and
+falls at 1.10 to 1.35 V over the sign-off corners and the crossings (``startup_block``, ``signoff
+sim`` on commit 491ef22), and all ramps of 1 us to 1 ms give the 10 us ramp's code at ss_cold
+over five seeds (``ramps``, same commit). At hot corners the release comes early
 enough that a 1 ms ramp can still move the code by one step (ss_hot_low, one seed of five), which
 the residual offset absorbs.
 
