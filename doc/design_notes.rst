@@ -181,7 +181,9 @@ the bias pfet's VSG (vdd - kick) with 12/17 of vdd, as currents, so it tracks th
 the bias and the op-amp really need. With it por_n rises at a supply of 1.38 to 1.62 V and
 falls at 1.10 to 1.35 V over the sign-off corners and the crossings (``startup_block``, ``signoff
 sim`` on commit 491ef22), and all ramps of 1 us to 1 ms give the 10 us ramp's code at ss_cold
-over five seeds (``ramps``, same commit). At hot corners the release comes early
+over five seeds (``ramps``, same commit, schematic op-amp). With the drawn op-amp (whole run
+on commit 62edc4d) one of the five seeds ends one step away after the 1 ms ramp, with 0.14 mV
+of residual offset. At hot corners the release comes early
 enough that a 1 ms ramp can still move the code by one step (ss_hot_low, one seed of five), which
 the residual offset absorbs.
 

@@ -4,8 +4,10 @@ Design review of the plan
 Before design work the plan was read against the specification alone, working concrete cases by
 hand with the kit's model parameters and simulating nothing. A second reading of the same kind
 added two cases (S1, S2). Each finding below names the test or run that covers it. Where that run is
-not built yet, the finding is also on ``signoff/pending``. Figures quoted in the table are from
-``signoff run signoff/bandgap.toml`` on commit f3a5998, schematic netlists.
+not built yet, the finding is also on ``signoff/pending``. The landed circuit was then read the
+same way, with runs of its benches (L1, L2 and the smaller findings Ls1 to Ls6), and D1 is the
+planted layout fault. Figures quoted in the table are from ``signoff run signoff/bandgap.toml``
+on commit 62edc4d, with the drawn op-amp extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +86,7 @@ not built yet, the finding is also on ``signoff/pending``. Figures quoted in the
    * - R9
      - The plan's offset gain (11.6) and VREF would have put VREF near 1.265 V.
      - would fail the VREF rows
-     - R2/R1 = 10 of whole unit segments, VREF 1.236 V at tt. The exact offset gain of the
+     - R2/R1 = 10 of whole unit segments, VREF 1.235 V at tt. The exact offset gain of the
        loop is (G + a)(1 + (1 + a)/G) with G = R2/R1 and a = 1/ln 8, 12.0 rather than the
        first-order 11, and the model and transistors agree on it (12.04 and 12.05 at tt).
      - ``startup`` bench, rows ``vref_typical`` and ``vref``.
