@@ -25,9 +25,10 @@ with R2/R1 = 10. An input offset Vos of the op-amp reaches VREF multiplied by ab
 why the op-amp trims itself.
 
 At power-up the start-up circuit injects current into VREF and starts the bias generator. It
-releases por_n once VREF has passed about 0.9 V and the supply has passed a level of 1.38 to
-1.62 V (it follows the headroom of the bias generator's pfets), so a slow supply ramp does not
-calibrate on a low supply. The logic then holds cal high for four clock cycles
+releases por_n once VREF has passed about 0.9 V and the supply has passed a level of 1.42 to
+1.59 V at the three corners and up to 1.62 V at the crossings (it follows the headroom of the
+bias generator's pfets; ``startup_block``, schematic, and ``doc/crossings.rst``), so a slow
+supply ramp does not calibrate on a low supply. The logic then holds cal high for four clock cycles
 and makes six decisions, one a clock, with both op-amp inputs on VA and the op-amp output
 compared with VREF (held by a copy of the core current). Then cal falls, the op-amp drives VREF
 and done rises. A half-unit of the trim DAC changes sides as cal falls, so the search rounds to
@@ -235,7 +236,7 @@ Load on VREF
 
 VREF is meant for a high-impedance input: the 2 pF of the specification and no DC load. Its
 first stage has a gain near 92, so a DC load shifts the trimmed offset (about 35 uV per uA at
-the input), and capacitance beyond a few tens of picofarads lowers the loop's phase margin.
+the input, a hand estimate from the design review, not a run), and capacitance beyond a few tens of picofarads lowers the loop's phase margin.
 The ``loop`` bench at tt with the drawn op-amp and extra capacitance on VREF (``--at cextra=``,
 commit 5c66df9) gives:
 

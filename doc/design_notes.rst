@@ -138,7 +138,9 @@ impedance ratio. On the schematic op-amp at tt it gives 49.4 dB and 86.4 degrees
 Drawn fingers in another model bin
 ----------------------------------
 
-The first extraction of the drawn op-amp drew 1.5 uA more supply current than the schematic,
+The first extraction of the drawn op-amp drew 1.5 uA more supply current than the schematic
+(first bandgap runs at tt with the extracted op-amp, on a build of the layout before commit
+da2b76c whose logs were not kept),
 which still gave XM1 to XM4 as single devices of w=20, XM6 as w=68 and XS5 as w=40. The layout
 draws them as fingers (4 of w=5, 8 of w=8.5, 8 of w=5), and the kit's models pick their
 parameters by finger width, so the drawn devices fall in other bins than the wide ones. The
@@ -149,14 +151,18 @@ Open-loop gain below its sizing target
 --------------------------------------
 
 Measured at a gate, where a series source is exact, the op-amp's gain into the core's network
-is 70.2 to 70.5 dB at the three corners (``opamp_block`` in ``signoff/opamp.toml``, extracted),
-on the schematic as well, against the 72 dB the sizing aimed at. The old ``opamp_ac`` bench had
+is 70.2 to 70.5 dB at the three corners (``opamp_block`` in ``signoff/opamp.toml``, extracted,
+whole run on commit 62edc4d), on the schematic as well, against the 72 dB the sizing aimed at. The old ``opamp_ac`` bench had
 printed 84 dB, because it formed v(amp)/(va - vb) while the output-side voltage injection
 forced a load current that does not belong to v(amp), the same fault as the loop bench's. It
 is consistent with the 49.4 dB loop gain from double injection and a feedback factor of 0.083.
 Nothing binding depends on it (PSRR, offset and phase margin are met), so the target is kept as
 the stretch row ``opamp_gain_target``, and ``opamp_gain`` guards the design at 69.5 dB.
-``opamp_ac`` now injects at the inverting input as well and prints 71.1 dB at tt.
+``opamp_ac`` now injects at the inverting input as well and prints 71.1 dB at tt (extracted,
+commit 5c66df9). We first also read the loop gain there, as -v(vb)/v(vb_amp), and got 9 dB: a
+break at one input leaves the loop through VA closed as positive feedback, so that ratio is
+about beta_b/beta_a and not the loop gain. ``opamp_ac`` now prints only the gain and GBW, and
+the phase margin comes from the ``loop`` bench alone.
 
 Tracks through the MIM
 ----------------------
@@ -201,6 +207,29 @@ DAC steps over mismatch
 -----------------------
 
 With nominal devices the closed-loop DAC's worst step error is 0.02 LSB. Over 10 mismatch seeds
-at tt it is 0.10 to 0.38 LSB, mostly at the 31 to 32 carry, in line with the sigma that the
-unit area was chosen for (row ``dac_dnl_seeds``). The 0.5 LSB limit is met with less margin than
-the nominal figure suggests.
+at tt it is 0.04 to 0.28 LSB with the drawn op-amp (row ``dac_dnl_seeds``, whole run on commit
+62edc4d), and 0.10 to 0.38 LSB on the schematic one (commit 483d35d), mostly at the 31 to 32
+carry, in line with the sigma that the unit area was chosen for. The 0.5 LSB limit is met with
+less margin than the nominal figure suggests.
+
+Parts dropped by the vref window at mid code
+--------------------------------------------
+
+The calib and model benches refused every figure of a part whose VREF at mid code lay outside
+1.15 to 1.29 V, the window of the calibrated output. A mismatch draw with 4.7 mV of untrimmed
+offset sits about 57 mV from the trimmed VREF at mid code, calibrated cleanly, and was dropped
+from the offset rows. The mid-code point is now judged against the window widened by what the
+trim range can correct (0.96 to 1.48 V), while the calibrated state keeps the vref window and a
+dead or stalled loop still fails (``tests/test_benches.py`` with the cases
+``calib_held_high_mid.log`` and ``calib_held_dead_mid.log``, built from tt data).
+
+A dead start that is not dead
+-----------------------------
+
+The plan's check against a dead loop was a copy of the calib bench started from VREF = VA =
+VB = 0, whose figures must be refused. In ``calib_dead`` (tt, whole run on commit 62edc4d) the
+held-code operating points from that start land on the live state, VREF 1.2347 V at code 31,
+because the start-up circuit injects into VREF below about 0.8 V and leaves the held loop no
+dead DC solution. The case's expectation fails, so it stays in as a listed miss on
+``signoff/pending``, and the refusal itself is tested on constructed logs of a dead and a
+stalled loop.
