@@ -111,7 +111,8 @@ on commit 62edc4d, with the drawn op-amp extracted, unless a row names another r
    * - L1
      - The loop bench injected a voltage at the op-amp output, whose DC impedance (about
        675 kOhm) is above the network's (about 180 kOhm). It read 62.7 dB of loop gain where
-       the loop has 49.4 dB, and 96 degrees with 100 pF more on VREF where the loop has 52.
+       the loop has 49.4 dB, and 96 degrees with 100 pF more on VREF where the loop has 52 (the
+       review's runs, schematic op-amp).
      - false pass on the phase margin row
      - The ``loop`` bench calibrates at its corner, holds the code and combines a voltage and
        a current injection at one break (Middlebrook). ``opamp_ac`` reads the open-loop gain
@@ -121,7 +122,8 @@ on commit 62edc4d, with the drawn op-amp extracted, unless a row names another r
        own code, with known phase and gain margins).
    * - L2
      - With a supply ramp of 500 us or slower the VREF detector released por_n while the
-       supply was low, and at ss_cold a 1 ms ramp gave a wrong code on every draw tried.
+       supply was low, and at ss_cold a 1 ms ramp gave a wrong code on every draw tried (the
+       review's runs, schematic).
      - wrong calibration in the field
      - ``bgr_startup`` holds por_n low until the supply is also in range (a supply detector
        with hysteresis).
@@ -157,13 +159,13 @@ on commit 62edc4d, with the drawn op-amp extracted, unless a row names another r
      - ``dac_loop`` over 10 seeds; ``tests/test_measure.py``.
    * - Ls5
      - The bias generator's comment gave the mirror pfets as near weak inversion, where they
-       sit at VSG 1.205 V against 0.97 V (gm/ID 7.5).
+       sit at VSG 1.205 V against 0.97 V (gm/ID 7.5, the review's reading at tt).
      - wrong sizing reason
      - Comment corrected.
      - ``ip/bgr_bias.spice``, read against the ``bias`` bench.
    * - Ls6
      - Measured and not acted on: 0.1 to 10 Hz noise of about 142 uV rms at VREF, and an
-       op-amp tail with 68 mV of VDS margin at ff_hot.
+       op-amp tail with 68 mV of VDS margin at ff_hot (the review's runs, schematic).
      - no row missed
      - None yet. Noise has no limit and is printed; gain and GBW hold at the corners and
        crossings.
