@@ -1,36 +1,38 @@
 * bgr_core: Kuijk bandgap core, pnp 1:8 common centroid, res_high_po unit segments
 .subckt bgr_core vref va vb vss
 
-* Unit segment res_high_po w=0.69 l=72 (34.4 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Unit segment res_high_po w=1.41 l=144 (33.7 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Four times the area of a w=0.69 l=72 segment at about the same value, which halves the
+* ratio mismatch of R2/R1 (the kit's Pelgrom coefficient gives 0.25 % for R1 alone).
 * R2/R1 = 10 of whole units leaves the ln8 term a little strong at 2 uA a branch, so we run
-* the branches at 1.6 uA, where VBE falls faster and the bow is 1.1 mV from 0 to 85 C at tt.
+* the branches at 1.6 uA, where VBE falls faster and the bow is 1.2 mV from 0 to 85 C at tt.
 
 * R1, one unit
-XR1 vb ve vss sky130_fd_pr__res_high_po w=0.69 l=72
+XR1 vb ve vss sky130_fd_pr__res_high_po w=1.41 l=144
 
 * R2a, ten units in series
-XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a1 a1 a2 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a2 a2 a3 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a3 a3 a4 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a4 a4 a5 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a5 a5 a6 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a6 a6 a7 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2a9 a9 va vss sky130_fd_pr__res_high_po w=0.69 l=72
+XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a1 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a2 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a3 a3 a4 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a4 a4 a5 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a5 a5 a6 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a6 a6 a7 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2a9 a9 va vss sky130_fd_pr__res_high_po w=1.41 l=144
 
 * R2b, ten units in series
-XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b1 b1 b2 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b2 b2 b3 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b3 b3 b4 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b4 b4 b5 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b5 b5 b6 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b6 b6 b7 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b7 b7 b8 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b8 b8 b9 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XR2b9 b9 vb vss sky130_fd_pr__res_high_po w=0.69 l=72
+XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b1 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b2 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b3 b3 b4 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b4 b4 b5 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b5 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b6 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b7 b7 b8 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b8 b8 b9 vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR2b9 b9 vb vss sky130_fd_pr__res_high_po w=1.41 l=144
 
 * Q1, centre of the 3x3 array
 XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
