@@ -1,53 +1,67 @@
-* bgr_core: Kuijk bandgap core, pnp 1:8 common centroid, res_high_po unit segments
+* bgr_core: Kuijk bandgap core, pnp 2:16 common centroid, res_high_po unit segments
 .subckt bgr_core vref va vb vss
 
-* Unit segment res_high_po w=1.41 l=144 (33.7 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
-* Four times the area of a w=0.69 l=72 segment at about the same value, which halves the
-* ratio mismatch of R2/R1 (the kit's Pelgrom coefficient gives 0.25 % for R1 alone).
-* R2/R1 = 10 of whole units leaves the ln8 term a little strong at 2 uA a branch, so we run
-* the branches at 1.6 uA, where VBE falls faster and the bow is 1.2 mV from 0 to 85 C at tt.
+* Unit segment res_high_po w=2.85 l=291 (33.5 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
+* of the calibrated spread is a quarter of that segment's.
 
 * R1, one unit
-XR1 vb ve vss sky130_fd_pr__res_high_po w=1.41 l=144
+XR1 vb ve vss sky130_fd_pr__res_high_po w=2.85 l=291
 
-* R2a, ten units in series
-XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a1 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a2 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a3 a3 a4 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a4 a4 a5 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a5 a5 a6 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a6 a6 a7 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2a9 a9 va vss sky130_fd_pr__res_high_po w=1.41 l=144
+* R2a, ten units and a short segment in series
+XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a1 a1 a2 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a2 a2 a3 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a3 a3 a4 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a4 a4 a5 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a5 a5 a6 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a6 a6 a7 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2a9 a9 a10 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=105
+* The segment makes R2/R1 about 10.36. With Q1 at two units VBE1 sits VT ln2 lower and
+* falls faster, so the PTAT term needs about 0.34 of a unit more to leave no linear tilt
+* over 0 to 85 C in the closed loop (box TC 12.4 ppm/C of pure bow at tt, core alone).
 
-* R2b, ten units in series
-XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b1 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b2 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b3 b3 b4 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b4 b4 b5 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b5 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b6 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b7 b7 b8 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b8 b8 b9 vss sky130_fd_pr__res_high_po w=1.41 l=144
-XR2b9 b9 vb vss sky130_fd_pr__res_high_po w=1.41 l=144
+* R2b, ten units and a short segment in series
+XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b1 b1 b2 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b2 b2 b3 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b3 b3 b4 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b4 b4 b5 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b5 b5 b6 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b6 b6 b7 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b7 b7 b8 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b8 b8 b9 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2b9 b9 b10 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR2bf b10 vb vss sky130_fd_pr__res_high_po w=2.85 l=105
 
-* Q1, centre of the 3x3 array
-XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+* Q1, two units in the middle row of the 6x3 array
+XQ1a vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1b vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+* Two units rather than one halve the variance of Q1's IS, the largest pnp term of the
+* spread at 85 C, where the kit's shared IS and XTI draw has grown. The ratio stays 1:8.
 
-* Q2, the eight around it, one instance each for mismatch
-XQ2a vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2b vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2c vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2d vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2e vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2f vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2g vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2h vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+* Q2, the sixteen around them, one instance each for mismatch
+XQ2_00 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_01 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_02 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_03 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_04 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_05 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_06 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_07 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_08 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_09 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_10 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_11 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_12 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_13 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_14 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_15 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* dummy ring, 16 shorted units
+* dummy ring of the 8x5 outline, 22 shorted units
 XQD00 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD01 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD02 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -64,9 +78,15 @@ XQD12 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD17 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD18 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * wire estimate, array to op-amp inputs
-Cwa va vss 5f
-Cwb vb vss 5f
-Cwr vref vss 10f
+Cwa va vss 10f
+Cwb vb vss 10f
+Cwr vref vss 20f
 .ends bgr_core
