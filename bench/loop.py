@@ -8,7 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import calib, measure  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 
 # 2 pF of kit MIM on VREF, as the specification loads it
 LOAD_MIM = "w=31.6 l=31.6"
@@ -31,7 +31,7 @@ def loop_lines(setup, code, state, cextra):
     the loop between the op-amp's vref port and the VREF net."""
     vdd = setup["vdd"]
     lines = [f"loop gain at code {code}, double injection"]
-    lines += calib.common_lines(setup)
+    lines += circuit.common_lines(setup)
     lines += [
         f"Vsup vdd 0 {vdd}",
         "",
@@ -93,11 +93,11 @@ def loop_gain(folder):
 
 
 def main():
-    setup = calib.environment()
+    setup = circuit.environment()
     folder = setup["folder"]
     cextra = added_capacitance()
-    code, state = calib.calibrate(setup)
-    text = calib.run_ngspice(folder, "loop", loop_lines(setup, code, state, cextra))
+    code, state = circuit.calibrate(setup)
+    text = circuit.run_ngspice(folder, "loop", loop_lines(setup, code, state, cextra))
     point = measure.read_figures(text, ["vref_op", "va_op", "vb_op"])
     measure.check_vref(point["vref_op"])
     freq, loop, voltage_only = loop_gain(folder)

@@ -1,5 +1,7 @@
 """Model bench: the transistors calibrated and held at the corner, the model beside them."""
 
+import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -15,7 +17,7 @@ ROOT = HERE.parent
 # Run as a script, this file's folder heads the path and its name would hide the model package.
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != HERE]
 
-from bench import calib, measure  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 from model import bgr_model as model  # noqa: E402
 
 # block runs
@@ -26,21 +28,12 @@ RESISTOR_CURRENT = 1e-6
 # trim step from codes either side of the held one, closed loop, VREF kept inside its window
 STEP_SPAN = 6
 
-# op-amp and DAC operating points of the netlist, for the gm ratios of the mismatch terms
-PAIR_CURRENT = 2.0e-6
-LOAD_CURRENT = 2.3e-6
-DAC_UNIT_CURRENT = 0.25e-6 / 28
-
 NOISE_BAND = (0.1, 10.0)
 DRAWS = 1000
 SEED = 1
 
-# Both sweeps solve the same netlist from the same .nodeset, so they should agree exactly.
-# A larger difference means another operating point, and the offset term would not belong
-# to the VREF it is compared with.
 
-
-# netlist sizes and gm/ID tables
+# netlist devices
 
 def device_size(path, name):
     """Kit device, W and L of one instance line in a netlist."""
@@ -56,59 +49,272 @@ def device_size(path, name):
         raise measure.MeasureError(f"{name} in {path} has no numeric w and l") from error
 
 
-def gm_over_id(device, length, current_per_width):
-    """gm/ID at a current density, from the project's tt 27 C tables, nearest length."""
-    path = ROOT / "model" / f"gmid_{device}.csv"
-    try:
-        with open(path) as handle:
-            handle.readline()
-            header = handle.readline().strip().split(",")
-            rows = np.loadtxt(handle, delimiter=",", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"{path}: {error}") from error
-    lengths = {float(name[len("gm_id_l"):].replace("p", ".")): name[len("gm_id_l"):]
-               for name in header if name.startswith("gm_id_l")}
-    if not lengths:
-        raise measure.MeasureError(f"{path}: no gm/ID columns")
-    tag = lengths[min(lengths, key=lambda value: abs(math.log(value / length)))]
-    density = rows[:, header.index(f"id_w_l{tag}")]
-    ratio = rows[:, header.index(f"gm_id_l{tag}")]
-    if not density[0] <= current_per_width <= density[-1]:
-        raise measure.MeasureError(f"{path}: {current_per_width:g} A/um outside the table")
-    return float(np.interp(math.log(current_per_width), np.log(density), ratio))
+def subcircuits(text):
+    """Ports and instance lines of every .subckt in a netlist, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": [word for word in words[2:] if "=" not in word], "body": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name]["body"].append(words)
+    return cells
 
 
-def mismatch_sigmas(unit_resistance, temp):
-    """Sigmas from the kit's mismatch coefficients and the sizes in the netlists."""
-    opamp = ROOT / "ip" / "bgr_opamp.spice"
-    dac = ROOT / "ip" / "bgr_trimdac.spice"
-    core = ROOT / "ip" / "bgr_core.spice"
+def kit_devices(text, cell, prefix):
+    """Every kit MOSFET inside an instance of a cell, through the cell's own subcircuits, with
+    the ngspice path of its model instance and its nets as the cell names them."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise measure.MeasureError(f"no .subckt {cell} in the netlist")
+    devices = []
 
-    pair_device, pair_width, pair_length = device_size(opamp, "XM1")
-    load_device, load_width, load_length = device_size(opamp, "XM3")
-    gm_pair = gm_over_id(pair_device, pair_length, PAIR_CURRENT / pair_width) * PAIR_CURRENT
-    gm_load = gm_over_id(load_device, load_length, LOAD_CURRENT / load_width) * LOAD_CURRENT
-    pair_sigma = model.vth_sigma(pair_device, pair_width, pair_length)
-    load_sigma = model.vth_sigma(load_device, load_width, load_length) * gm_load / gm_pair
+    def walk(name, path, nets):
+        for words in cells[name]["body"]:
+            if not words[0].lower().startswith("x"):
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            kind = plain[-1]
+            pins = [nets.get(pin, f"{path}{pin}") for pin in plain[:-1]]
+            if kind in cells:
+                walk(kind, f"{path}{words[0]}.".lower(), dict(zip(cells[kind]["ports"], pins)))
+                continue
+            if not (kind.startswith("sky130_fd_pr__") and "fet" in kind and len(pins) == 4):
+                continue
+            parameters = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                size = {key: float(parameters.get(key, "1")) for key in ("w", "l", "mult")}
+            except ValueError as error:
+                raise measure.MeasureError(f"{words[0]} in {name}: {error}") from error
+            devices.append({
+                "path": f"@m.{prefix}.{path}{words[0]}.m{kind}".lower(),
+                "type": kind[len("sky130_fd_pr__"):],
+                "drain": pins[0], "gate": pins[1], "source": pins[2],
+                **size,
+            })
+
+    walk(cell, "", {port: port for port in cells[cell]["ports"]})
+    return devices
+
+
+# matched groups of bgr_opamp, each probed at the corner
+ROLES = ("pair_va", "pair_inm", "load_out1", "load_diode", "unit", "half")
+
+
+def opamp_groups(devices):
+    """Pair and load sides, DAC units and the half-unit of bgr_opamp, found by their nets so
+    that the schematic and the extracted netlist read alike."""
+    def far_end(device, net):
+        return device["source"] if device["drain"] == net else device["drain"]
+
+    groups = {role: [] for role in ROLES}
+    reference = []
+    for device in devices:
+        ends = (device["drain"], device["source"])
+        if device["type"] == "nfet_01v8_lvt" and "tail" in ends and device["gate"] in ("va", "inm"):
+            groups[f"pair_{device['gate']}"].append(device)
+        elif device["type"] == "pfet_01v8" and device["gate"] == "diode" and "vdd" in ends:
+            side = far_end(device, "vdd")
+            if side in ("out1", "diode"):
+                groups[f"load_{side}"].append(device)
+        elif device["gate"] == "idac" and "idac" in ends:
+            reference.append(device)
+    if not reference:
+        raise measure.MeasureError("bgr_opamp: no DAC reference diode on idac")
+    unit_size = (reference[0]["w"], reference[0]["l"])
+    for device in devices:
+        if device["gate"] == "idac" and "idac" not in (device["drain"], device["source"]):
+            same = (device["w"], device["l"]) == unit_size
+            groups["unit" if same else "half"].append(device)
+
+    counts = {role: len(group) for role, group in groups.items()}
+    if (min(counts.values()) == 0 or counts["unit"] != model.CODES - 1 or counts["half"] != 1
+            or counts["pair_va"] != counts["pair_inm"] or counts["load_out1"] != counts["load_diode"]):
+        raise measure.MeasureError(f"bgr_opamp: device groups {counts}")
+    return groups
+
+
+def side_area(group):
+    """Device type and W L of one matched side, every finger counted."""
+    types = {device["type"] for device in group}
+    if len(types) != 1:
+        raise measure.MeasureError(f"one side mixes {sorted(types)}")
+    return types.pop(), sum(device["w"] * device["l"] * device["mult"] for device in group)
+
+
+def mismatch_sigmas(groups, devices, unit_resistance):
+    """Sigmas from the kit's mismatch coefficients, the sizes in the netlists and the gm of
+    the op-amp block run at the corner."""
+    pair_type, pair_area = side_area(groups["pair_va"])
+    load_type, load_area = side_area(groups["load_out1"])
+    pair_sigma = model.vth_sigma(pair_type, pair_area, 1.0)
+    load_sigma = model.vth_sigma(load_type, load_area, 1.0) * devices["load_gm"] / devices["pair_gm"]
     offset = math.sqrt(2 * pair_sigma ** 2 + 2 * load_sigma ** 2)
 
-    # weak inversion, so gm/ID goes as 1/T from the tables' 27 C
-    thermal = model.kelvin(27.0) / model.kelvin(temp)
-    unit_device, unit_width, unit_length = device_size(dac, "XU0_0")
-    half_device, half_width, half_length = device_size(dac, "XH")
-    unit_gm_id = gm_over_id(unit_device, unit_length, DAC_UNIT_CURRENT / unit_width) * thermal
-    half_gm_id = gm_over_id(half_device, half_length, DAC_UNIT_CURRENT / 2 / half_width) * thermal
-
-    _, resistor_width, resistor_length = device_size(core, "XR1")
+    unit_type, unit_area = side_area(groups["unit"][:1])
+    half_type, half_area = side_area(groups["half"])
+    _, resistor_width, resistor_length = device_size(ROOT / "ip" / "bgr_core.spice", "XR1")
     return model.Sigmas(
         offset_v=offset,
         resistor=model.resistor_sigma(resistor_width, resistor_length, unit_resistance),
         pnp_is=model.PNP_IS_MISMATCH,
         pnp_bf=model.PNP_BF_MISMATCH,
-        dac_unit=unit_gm_id * model.vth_sigma(unit_device, unit_width, unit_length),
-        dac_half=half_gm_id * model.vth_sigma(half_device, half_width, half_length),
+        dac_unit=devices["unit_gm_id"] * model.vth_sigma(unit_type, unit_area, 1.0),
+        dac_half=devices["half_gm_id"] * model.vth_sigma(half_type, half_area, 1.0),
     )
 
+
+# op-amp block run
+
+BLOCK_CODES = ("mid", "low", "high", "held")
+
+# gain of the servo from the output's error to VB, so the output sits within VA - VB / 100
+# of its target
+SERVO_GAIN = 100
+TARGET_TOLERANCE = 1e-3
+
+
+def loop_targets(pnp, unit, temps):
+    """Closed-loop VA, VREF and core current of the model with no offset, which set the
+    op-amp block's common mode, output level and load."""
+    try:
+        loop = model.solve_loop(pnp, unit, np.asarray(temps, dtype=float))
+    except model.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from error
+    return {"temp": list(temps), "va": loop["va"], "vref": loop["vref"],
+            "current": loop["i1"] + loop["i2"]}
+
+
+def opamp_deck(setup, codes, targets, groups):
+    """bgr_opamp with its trim DAC and bgr_bias alone, cal low. VA is held at the loop's
+    common mode, VB servoed until the output sits at the loop's VREF with the core's current
+    drawn from it, at each temperature and code. The first temperature is the corner's, where
+    the devices' operating points are printed at the held code."""
+    vdd = setup["vdd"]
+    lines = [
+        "op-amp block with bias, cal low, code " + ", ".join(str(codes[name]) for name in BLOCK_CODES),
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        circuit.TIGHT,
+        f"Vsup vdd 0 {vdd}",
+        "",
+        "* bias block as in bgr_top, each output through an ammeter",
+        "Xbias vdd 0 kick cal tail_bias out_bias dac_bias vref bgr_bias",
+        "Vtail tail_bias ibias_tail 0",
+        "Vout out_bias ibias_out 0",
+        "Vdac dac_bias idac 0",
+        "",
+        "* logic pins through 1 kOhm, cal low",
+        "Vhcal hcal 0 0",
+        "Rhcal hcal cal 1k",
+    ]
+    for bit in range(5, -1, -1):
+        level = vdd if codes["held"] >> bit & 1 else 0
+        lines += [f"Vh{bit} h{bit} 0 {level}", f"Rh{bit} h{bit} trim{bit} 1k"]
+    lines += [
+        "Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 "
+        "trim0 cmp bgr_opamp",
+        "",
+        "* VA at the common mode, VB from the servo",
+        f"Vva va 0 {targets['va'][0]:.6f}",
+        f"Vtarget target 0 {targets['vref'][0]:.6f}",
+        f"Eservo vb va vref target {SERVO_GAIN}",
+        "",
+        "* output load: 2 pF MIM and the core's current",
+        "Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+        f"Iload vref 0 {targets['current'][0]:.6e}",
+        f".nodeset v(vref)={targets['vref'][0]:.6f} v(vb)={targets['va'][0]:.6f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, temp in enumerate(targets["temp"]):
+        lines += [
+            f"option temp={temp:g}",
+            f"alter vva dc = {targets['va'][index]:.6f}",
+            f"alter vtarget dc = {targets['vref'][index]:.6f}",
+            f"alter iload dc = {targets['current'][index]:.6e}",
+        ]
+        for number, name in enumerate(BLOCK_CODES):
+            lines += circuit.alter_code_lines(codes[name], vdd)
+            lines += ["op",
+                      "let block_vos = v(va) - v(vb)",
+                      "let block_vref = v(vref)",
+                      f'echo "block_point {index} {number} $&block_vos $&block_vref"']
+        if index:
+            continue
+        for name in ("tail", "out", "dac"):
+            lines += [f"let bias_{name} = i(v{name})", f'echo "bias_{name} = $&bias_{name}"']
+        for number, role in enumerate(ROLES):
+            for device in groups[role]:
+                lines += [f"let device_id = {device['path']}[id]",
+                          f"let device_gm = {device['path']}[gm]",
+                          f'echo "device_point {number} $&device_id $&device_gm"']
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_opamp(text, targets, groups):
+    """Closed-loop offsets of the block by temperature and code, and the device figures at
+    the corner. Every point must be there once, with the output at its target."""
+    count = len(targets["temp"])
+    offsets = np.full((count, len(BLOCK_CODES)), np.nan)
+    for index, number, vos, vref in measure.read_points(text, "block_point", 4):
+        index, number = int(index), int(number)
+        if not (0 <= index < count and 0 <= number < len(BLOCK_CODES)) or np.isfinite(offsets[index, number]):
+            raise measure.MeasureError(f"op-amp block point {index} {number} out of place")
+        if abs(vref - targets["vref"][index]) > TARGET_TOLERANCE:
+            raise measure.MeasureError(
+                f"op-amp block output {vref:.4f} V at {targets['temp'][index]:g} C, "
+                f"target {targets['vref'][index]:.4f} V: the servo lost it")
+        offsets[index, number] = vos
+    if not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError(f"op-amp block: {int(np.sum(np.isnan(offsets)))} points missing")
+
+    bias = measure.read_figures(text, ["bias_tail", "bias_out", "bias_dac"])
+    sums = {role: [0.0, 0.0, 0] for role in ROLES}
+    for number, current, gm in measure.read_points(text, "device_point", 3):
+        role = ROLES[int(number)]
+        sums[role][0] += abs(current)
+        sums[role][1] += gm
+        sums[role][2] += 1
+    for role in ROLES:
+        if sums[role][2] != len(groups[role]):
+            raise measure.MeasureError(
+                f"op-amp block: {sums[role][2]} operating points for {len(groups[role])} {role} devices")
+        if not sums[role][0] > 0 or not sums[role][1] > 0:
+            raise measure.MeasureError(f"op-amp block: {role} carries no current")
+    if not bias["bias_dac"] > 1e-9:
+        raise measure.MeasureError(f"op-amp block: idac {bias['bias_dac']:g} A, bias block dead")
+
+    def side(role):
+        return sums[role][0], sums[role][1]
+
+    pair = [side("pair_va"), side("pair_inm")]
+    load = [side("load_out1"), side("load_diode")]
+    unit_current, unit_gm, unit_count = sums["unit"]
+    devices = {
+        "pair_current": np.mean([current for current, _ in pair]),
+        "pair_gm": np.mean([gm for _, gm in pair]),
+        "load_current": np.mean([current for current, _ in load]),
+        "load_gm": np.mean([gm for _, gm in load]),
+        "unit_current": unit_current / unit_count,
+        "unit_gm_id": unit_gm / unit_current,
+        "half_current": sums["half"][0],
+        "half_gm_id": sums["half"][1] / sums["half"][0],
+        "bias": bias,
+    }
+    return {name: offsets[:, number] for number, name in enumerate(BLOCK_CODES)}, devices
 
 # whole circuit at the held code: trim step, noise, then VA - VB against temperature
 
@@ -129,7 +335,7 @@ def loop_deck(setup, code, state):
     """The calibration bench's held netlist, so that a mismatch run keeps its draw."""
     vdd = setup["vdd"]
     lines = [f"model runs with code {code} held"]
-    lines += calib.held_lines(setup, code, state)
+    lines += circuit.held_lines(setup, code, state)
     lines += [
         # KLU breaks .noise
         ".options sparse",
@@ -137,9 +343,9 @@ def loop_deck(setup, code, state):
         "set num_threads=1",
     ]
     for step_code, prefix in zip(step_codes(code), ("low", "high")):
-        lines += calib.alter_code_lines(step_code, vdd)
+        lines += circuit.alter_code_lines(step_code, vdd)
         lines += ["op"] + echo_op(prefix)
-    lines += calib.alter_code_lines(code, vdd)
+    lines += circuit.alter_code_lines(code, vdd)
     lines += ["op"] + echo_op("held")
     lines += [
         f"noise v(vref) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
@@ -173,7 +379,7 @@ def block_deck(setup):
     lines += [
         f"Iru 0 ru dc {RESISTOR_CURRENT:g} ac 1",
         f"XRU ru 0 0 sky130_fd_pr__res_high_po w={width:g} l={length:g}",
-        calib.TIGHT,
+        circuit.TIGHT,
         ".options sparse",
         ".control",
         "set num_threads=1",
@@ -254,79 +460,135 @@ def vref_error_mv(model_vref, transistor_vref):
     return measure.worst_magnitude(model_vref - transistor_vref) * 1e3
 
 
-def model_figures(corner_temp, code, values, sweep, steps, blocks, noise, resistor_noise):
-    """Every figure of the bench, from the parsed transistor runs."""
+def block_lsb(offsets, codes):
+    """Trim step at the input from the block's offsets at the low and high codes."""
+    lsb = (np.asarray(offsets["low"]) - np.asarray(offsets["high"])) / (codes["high"] - codes["low"])
+    if not np.all((0.02e-3 < lsb) & (lsb < 2e-3)):
+        raise measure.MeasureError(f"trim step {np.min(lsb) * 1e3:.4f} to {np.max(lsb) * 1e3:.4f} mV "
+                                   "at the input is implausible")
+    return lsb
+
+
+def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
+    """Every figure of the bench. The model's offset, trim step and mid-code offset come from
+    the op-amp block run, whose first point is at the corner temperature and the rest at the
+    temperatures of the transistors' sweep."""
+    pnp, unit, fit_residual, blocks, resistor_noise = fits
+    offsets, devices, codes = block
     temps = np.array(sweep["temp"], dtype=float)
     transistor_vref = np.array(sweep["vref"], dtype=float)
-    vos = np.array(sweep["vos"], dtype=float)
-    vos_mid = values["mid_va"] - values["mid_vb"]
+    loop_vos = np.array(sweep["vos"], dtype=float)
+    corner = {name: values[0] for name, values in offsets.items()}
+    swept = {name: np.asarray(values[1:]) for name, values in offsets.items()}
+    if swept["held"].shape != temps.shape:
+        raise measure.MeasureError("op-amp block run and transistor sweep differ in temperatures")
 
-    low, high = step_codes(code)
-    step_vos = np.array([steps["low_vos"], steps["high_vos"]])
-    lsb = (step_vos[0] - step_vos[1]) / (high - low)
-    if not 0.02e-3 < lsb < 2e-3:
-        raise measure.MeasureError(f"trim step {lsb * 1e3:.4f} mV at the input is implausible")
-    transistor_gain = (steps["high_vref"] - steps["low_vref"]) / (step_vos[0] - step_vos[1])
+    lsb = float(block_lsb(corner, codes))
+    loop_low, loop_high = step_codes(code)
+    loop_lsb = (steps["low_vos"] - steps["high_vos"]) / (loop_high - loop_low)
+    transistor_gain = (steps["high_vref"] - steps["low_vref"]) / (steps["low_vos"] - steps["high_vos"])
 
-    pnp, unit, fit_residual = block_models(blocks)
     resistance = float(unit.resistance(corner_temp))
     resistor_noise_check(resistor_noise, resistance, corner_temp)
     try:
-        # VREF against temperature with the transistors' own offset term
-        curve = model.solve_loop(pnp, unit, temps, vos)
-        fixed = model.solve_loop(pnp, unit, temps, steps["held_vos"])
-        shifted = model.solve_loop(pnp, unit, corner_temp, step_vos)
-        model_gain = (shifted["vref"][1] - shifted["vref"][0]) / (step_vos[0] - step_vos[1])
+        # VREF against temperature with the block's offset at the held code
+        curve = model.solve_loop(pnp, unit, temps, swept["held"])
+        fixed = model.solve_loop(pnp, unit, temps, corner["held"])
+        shifted = model.solve_loop(pnp, unit, corner_temp, np.array([corner["low"], corner["high"]]))
+        model_gain = (shifted["vref"][1] - shifted["vref"][0]) / (corner["low"] - corner["high"])
 
         # calibrated spread, mismatch only
-        sigmas = mismatch_sigmas(resistance, corner_temp)
-        parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, vos_mid, lsb,
+        sigmas = mismatch_sigmas(devices["groups"], devices, resistance)
+        parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, corner["mid"], lsb,
                                        beta_at(blocks, corner_temp), DRAWS, SEED)
-        return {
+        figures = {
             "error_mv": vref_error_mv(curve["vref"], transistor_vref),
             "vref_3sigma_pct": model.spread_3sigma_pct(parts["vref"]),
             "noise_uvrms": model.noise_estimate_uvrms(*noise, *NOISE_BAND),
-            "code_model": int(model.sar_search(vos_mid, lsb)),
+            "code_model": int(model.sar_search(corner["mid"], lsb)),
             "error_fixed_offset_mv": vref_error_mv(fixed["vref"], transistor_vref),
+            "block_offset_error_mv": measure.worst_magnitude(swept["held"] - loop_vos) * 1e3,
+            "vos_block_held_mv": corner["held"] * 1e3,
+            "vos_block_mid_mv": corner["mid"] * 1e3,
             "lsb_mv": lsb * 1e3,
+            "lsb_loop_mv": loop_lsb * 1e3,
             "offset_gain": transistor_gain,
             "offset_gain_model": model_gain,
             "offset_sigma_mv": sigmas.offset_v * 1e3,
             "residual_sigma_mv": float(np.std(parts["residual"]) * 1e3),
+            "pair_current_ua": devices["pair_current"] * 1e6,
+            "load_current_ua": devices["load_current"] * 1e6,
+            "dac_unit_na": devices["unit_current"] * 1e9,
+            "pair_gm_id": devices["pair_gm"] / devices["pair_current"],
+            "load_gm_id": devices["load_gm"] / devices["load_current"],
+            "dac_unit_gm_id": devices["unit_gm_id"],
             "pnp_fit_uv": fit_residual * 1e6,
             "unit_kohm": resistance / 1e3,
         }
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
+    parameters = {
+        "corner_temp": float(corner_temp),
+        "code": int(code),
+        "pnp": dataclasses.asdict(pnp),
+        "resistor": dataclasses.asdict(unit),
+        "sigmas": dataclasses.asdict(sigmas),
+        "beta_temp": [float(value) for value in blocks["temp"]],
+        "beta": [float(beta_at(blocks, value)) for value in blocks["temp"]],
+        "lsb": lsb,
+        "vos_mid": float(corner["mid"]),
+        "temps": temps.tolist(),
+        "transistor_vref": transistor_vref.tolist(),
+        "vos_held": swept["held"].tolist(),
+        "vos_mid_swept": swept["mid"].tolist(),
+        "lsb_swept": block_lsb(swept, codes).tolist(),
+        "draws": DRAWS,
+        "seed": SEED,
+    }
+    return figures, parameters
 
 
 def main():
-    setup = calib.environment()
+    setup = circuit.environment()
     corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = setup["folder"]
 
     # transistors: calibrate, hold, sweep
-    code, state = calib.calibrate(setup)
-    values, sweep = calib.held_analyses(setup, code, state)
-    measure.check_vref(values["mid_vref"], calib.UNTRIMMED_WINDOW)
+    code, state = circuit.calibrate(setup)
+    values, sweep = circuit.held_analyses(setup, code, state)
+    measure.check_vref(values["mid_vref"], circuit.UNTRIMMED_WINDOW)
     for value in [values["trimmed_vref"], *sweep["vref"]]:
         measure.check_vref(value)
 
-    # trim step, noise and VA - VB at the held code, then the blocks alone
-    for name in ("model_noise.dat", "model_blocks.dat"):
+    # trim step, noise and VA - VB at the held code
+    for name in ("model_noise.dat", "model_blocks.dat", "model_parameters.json"):
         (folder / name).unlink(missing_ok=True)
-    text = calib.run_ngspice(folder, "model_loop", loop_deck(setup, code, state))
+    text = circuit.run_ngspice(folder, "model_loop", loop_deck(setup, code, state))
     steps = measure.read_figures(
         text, [f"{prefix}_{name}" for prefix in ("low", "high", "held") for name in ("vref", "vos")])
     for value in [steps["low_vref"], steps["high_vref"], steps["held_vref"]]:
         measure.check_vref(value)
     noise = measure.read_wrdata(folder / "model_noise.dat", ["onoise"])
-    text = calib.run_ngspice(folder, "model_blocks", block_deck(setup))
+
+    # pnp and resistor units alone
+    text = circuit.run_ngspice(folder, "model_blocks", block_deck(setup))
     resistor_noise = measure.read_figures(text, ["resistor_noise"])["resistor_noise"]
     blocks = read_blocks(folder / "model_blocks.dat")
+    pnp, unit, fit_residual = block_models(blocks)
 
-    figures = model_figures(corner_temp, code, values, sweep, steps, blocks,
-                            (noise["scale"], noise["onoise"]), resistor_noise)
+    # op-amp block at the model's closed-loop levels
+    low, high = step_codes(code)
+    codes = {"held": code, "mid": model.MID_CODE, "low": low, "high": high}
+    groups = opamp_groups(kit_devices(pathlib.Path(setup["netlist"]).read_text(), "bgr_opamp", "xamp"))
+    targets = loop_targets(pnp, unit, [corner_temp] + list(sweep["temp"]))
+    text = circuit.run_ngspice(folder, "model_opamp", opamp_deck(setup, codes, targets, groups))
+    offsets, devices = read_opamp(text, targets, groups)
+    devices["groups"] = groups
+
+    figures, parameters = model_figures(
+        corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise),
+        (offsets, devices, codes), (noise["scale"], noise["onoise"]))
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"error_mv = {figures.pop('error_mv'):.6g}")
     print(f"vref_3sigma_pct = {figures.pop('vref_3sigma_pct'):.6g}")
     print("noise_uvrms is an estimate: 0.1 to 10 Hz, integrated from .noise at the held code")

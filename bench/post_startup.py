@@ -7,21 +7,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure  # noqa: E402
+from bench.circuit import WAVES, code_at_end  # noqa: E402
 
 RAMP_END = 10e-6
 CLOSE_WINDOW = 10e-6
-WAVES = ["vref", "por_n", "done", "cal", "isup", "trim5", "trim4", "trim3", "trim2",
-         "trim1", "trim0"]
-
-
-def code_at_end(data, vdd):
-    code = 0
-    for bit in range(5, -1, -1):
-        level = data[f"trim{bit}"][-1]
-        if vdd * 0.2 < level < vdd * 0.8:
-            raise measure.MeasureError(f"trim{bit} at {level:.2f} V is no logic level")
-        code = code * 2 + (level > vdd / 2)
-    return code
 
 
 def power_up_figures(data, vdd, window=(220e-6, 260e-6)):

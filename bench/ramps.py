@@ -9,8 +9,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import calib, measure  # noqa: E402
-from bench.post_startup import WAVES, code_at_end  # noqa: E402
+from bench import circuit, measure  # noqa: E402
+from bench.circuit import WAVES, code_at_end  # noqa: E402
 
 # ramp names and times, with the specified 10 us ramp as the reference
 RAMPS = [("1us", 1e-6), ("10us", 10e-6), ("100us", 100e-6), ("1ms", 1e-3)]
@@ -28,7 +28,7 @@ def ramp_lines(setup, name, ramp):
     so the four runs see the same mismatch draw."""
     stop = ramp + RUN_AFTER_RAMP
     lines = [f"power-up with a {name} supply ramp"]
-    lines += calib.circuit_lines(setup)
+    lines += circuit.circuit_lines(setup)
     lines += [
         f".param ramp={ramp:g}",
         ".control",
@@ -86,10 +86,10 @@ def ramp_figures(states, reference=REFERENCE):
 
 
 def main():
-    setup = calib.environment()
+    setup = circuit.environment()
     states = {}
     for name, ramp in RAMPS:
-        calib.run_ngspice(setup["folder"], f"ramp_{name}", ramp_lines(setup, name, ramp))
+        circuit.run_ngspice(setup["folder"], f"ramp_{name}", ramp_lines(setup, name, ramp))
         states[name] = ramp_state(setup["folder"] / f"ramp_{name}.dat", setup["vdd"])
     for name, value in ramp_figures(states).items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from bench import calib, post_dac, post_startup, post_startup_loop
+from bench import calib, circuit, post_dac, post_startup, post_startup_loop
 from bench import measure
 from bench.measure import MeasureError
 
@@ -174,28 +174,28 @@ def test_dac_points_missing_code_fails():
 
 
 def test_calib_sweep_points():
-    text = "\n".join(f"sweep_point {t} {1.236 + 1e-5 * t} 2e-5" for t in calib.TEMPS)
-    sweep = calib.sweep_points(text)
-    assert sweep["temp"] == [float(t) for t in calib.TEMPS]
+    text = "\n".join(f"sweep_point {t} {1.236 + 1e-5 * t} 2e-5" for t in circuit.TEMPS)
+    sweep = circuit.sweep_points(text)
+    assert sweep["temp"] == [float(t) for t in circuit.TEMPS]
     assert sweep["vref"][-1] == pytest.approx(1.236 + 85e-5)
 
 
 def test_calib_sweep_missing_point_fails():
-    text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS[:-1])
+    text = "\n".join(f"sweep_point {t} 1.236 0" for t in circuit.TEMPS[:-1])
     with pytest.raises(MeasureError):
-        calib.sweep_points(text)
+        circuit.sweep_points(text)
 
 
 def test_calib_held_code_levels(monkeypatch, tmp_path):
-    monkeypatch.setattr(calib, "common_lines", lambda setup: [])
+    monkeypatch.setattr(circuit, "common_lines", lambda setup: [])
     setup = {"vdd": VDD}
-    held = calib.circuit_lines(setup, 0b100101)
+    held = circuit.circuit_lines(setup, 0b100101)
     assert "Vh5 h5 0 1.8" in held
     assert "Vh4 h4 0 0" in held
     assert "Vh0 h0 0 1.8" in held
     assert ".param r_logic=1T r_held=1k" in held
     # the calibration run has the same devices, with the held sources parked
-    free = calib.circuit_lines(setup)
+    free = circuit.circuit_lines(setup)
     assert ".param r_logic=1k r_held=1T" in free
     assert len(free) == len(held)
 
@@ -226,9 +226,9 @@ def test_garbled_point_line_fails():
     rows = [(1.2, 10e-3 - code * 0.4e-3) for code in range(64)]
     with pytest.raises(MeasureError, match="unparsed line"):
         post_dac.dac_points(dac_text(rows, 2) + "\ndac_point 3 oops", ["vref", "offset"])
-    text = "\n".join(f"sweep_point {t} 1.236 0" for t in calib.TEMPS)
+    text = "\n".join(f"sweep_point {t} 1.236 0" for t in circuit.TEMPS)
     with pytest.raises(MeasureError, match="unparsed line"):
-        calib.sweep_points(text.replace("sweep_point 40 1.236 0", "sweep_point 40 nan 0"))
+        circuit.sweep_points(text.replace("sweep_point 40 1.236 0", "sweep_point 40 nan 0"))
 
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -236,7 +236,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 def test_calib_mid_code_outside_vref_window_is_measured():
     # 4.70 mV untrimmed puts VREF at 1.297 V at mid code, within the trim range
-    values, sweep = calib.read_held((CASES / "calib_held_high_mid.log").read_text())
+    values, sweep = circuit.read_held((CASES / "calib_held_high_mid.log").read_text())
     figures = calib.held_figures(values, sweep)
     assert figures["vos_untrimmed_mv"] == pytest.approx(4.70, abs=1e-6)
     assert figures["vos_residual_mv"] == pytest.approx(0.192, abs=1e-6)
@@ -244,34 +244,49 @@ def test_calib_mid_code_outside_vref_window_is_measured():
     vnom = 1.23826 + (1.23884 - 1.23826) * 2 / 5
     assert figures["tc_ppm"] == pytest.approx((1.24315 - 1.23477) / (vnom * 85) * 1e6, rel=1e-6)
     assert figures["vref_v"] == pytest.approx(1.2385)
+    # signed, so the two ends keep their own signs
+    assert figures["vos_trimmed_0c_mv"] == pytest.approx(0.0286027, abs=1e-9)
+    assert figures["vos_trimmed_85c_mv"] == pytest.approx(-0.653379, abs=1e-9)
+
+
+def test_calib_offset_at_an_end_needs_its_point():
+    sweep = {"temp": [0.0, 40.0, 85.0], "vref": [1.235] * 3, "vos": [-2e-4, 0.0, 3e-4]}
+    assert calib.sweep_offset_mv(sweep, 0.0) == pytest.approx(-0.2, abs=1e-12)
+    assert calib.sweep_offset_mv(sweep, 85.0) == pytest.approx(0.3, abs=1e-12)
+    with pytest.raises(MeasureError, match="0 points at 85"):
+        calib.sweep_offset_mv({**sweep, "temp": [0.0, 40.0, 80.0]}, 85.0)
+    with pytest.raises(MeasureError, match="2 points at 0"):
+        calib.sweep_offset_mv({**sweep, "temp": [0.0, 0.0, 85.0]}, 0.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        calib.sweep_offset_mv({**sweep, "vos": [float("nan"), 0.0, 3e-4]}, 0.0)
 
 
 def test_calib_dead_mid_code_fails():
     text = (CASES / "calib_held_dead_mid.log").read_text()
     with pytest.raises(MeasureError, match="dead or stalled"):
-        calib.held_figures(*calib.read_held(text))
+        calib.held_figures(*circuit.read_held(text))
     # stalled with the start-up injection balancing the sink
     stalled = text.replace("mid_vref = 0\n", "mid_vref = 0.30\n")
     with pytest.raises(MeasureError, match="dead or stalled"):
-        calib.held_figures(*calib.read_held(stalled))
+        calib.held_figures(*circuit.read_held(stalled))
     # further out than the trim range can reach
     with pytest.raises(MeasureError, match="dead or stalled"):
-        calib.held_figures(*calib.read_held(stalled.replace("mid_vref = 0.30\n", "mid_vref = 1.49\n")))
+        calib.held_figures(*circuit.read_held(stalled.replace("mid_vref = 0.30\n", "mid_vref = 1.49\n")))
 
 
 def test_calib_calibrated_state_keeps_the_vref_window():
     text = (CASES / "calib_held_high_mid.log").read_text()
     with pytest.raises(MeasureError, match="dead or stalled"):
-        calib.held_figures(*calib.read_held(text.replace("trimmed_vref = 1.2385", "trimmed_vref = 1.2974")))
+        calib.held_figures(*circuit.read_held(text.replace("trimmed_vref = 1.2385", "trimmed_vref = 1.2974")))
     # one point of the TC sweep outside the window
     with pytest.raises(MeasureError, match="dead or stalled"):
-        calib.held_figures(*calib.read_held(text.replace("sweep_point 40 1.23991", "sweep_point 40 1.29991")))
+        calib.held_figures(*circuit.read_held(text.replace("sweep_point 40 1.23991", "sweep_point 40 1.29991")))
 
 
 def test_calib_held_log_missing_line_fails():
     text = (CASES / "calib_held_high_mid.log").read_text()
     with pytest.raises(MeasureError, match="mid_vb"):
-        calib.read_held(text.replace("mid_vb = 0.697830\n", ""))
+        circuit.read_held(text.replace("mid_vb = 0.697830\n", ""))
 
 
 def test_calib_without_pdk_root_fails(monkeypatch, tmp_path):
@@ -282,21 +297,21 @@ def test_calib_without_pdk_root_fails(monkeypatch, tmp_path):
                   lambda: monkeypatch.setenv("PDK_ROOT", "")):
         unset()
         with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
-            calib.kit_cells(setup)
+            circuit.kit_cells(setup)
     assert not (tmp_path / "kit_cells.spice").exists()
 
 
 def test_calib_refused_verdict():
     live = (CASES / "calib_held_high_mid.log").read_text()
-    assert calib.refused(*calib.read_held(live)) == 0
+    assert calib.refused(*circuit.read_held(live)) == 0
     dead = (CASES / "calib_held_dead_mid.log").read_text()
-    assert calib.refused(*calib.read_held(dead)) == 1
+    assert calib.refused(*circuit.read_held(dead)) == 1
     # the dead state at the found code as well
     dead = dead.replace("trimmed_vref = 1.2385", "trimmed_vref = 0")
-    assert calib.refused(*calib.read_held(dead)) == 1
+    assert calib.refused(*circuit.read_held(dead)) == 1
     # any other fault is no verdict
     with pytest.raises(MeasureError, match="not finite"):
-        calib.refused(*calib.read_held(live.replace("mid_va = 0.693130", "mid_va = 1e999")))
+        calib.refused(*circuit.read_held(live.replace("mid_va = 0.693130", "mid_va = 1e999")))
 
 
 def test_model_vref_error_is_a_magnitude_both_orders():

@@ -285,11 +285,146 @@ def test_size_reader():
         bench_model.device_size(CASES / "model_sizes.spice", "XM9")
 
 
-def test_gm_over_id_table_row():
-    # nfet_01v8_lvt, L = 2, VGS = 0.15 V row: 2.9092e-11 A/um, gm/ID 31.09
-    assert bench_model.gm_over_id("nfet_01v8_lvt", 2, 2.9092e-11) == pytest.approx(31.09, abs=1e-6)
-    with pytest.raises(MeasureError):
-        bench_model.gm_over_id("nfet_01v8_lvt", 2, 1.0)
+# op-amp block run
+
+def opamp_text(extracted):
+    """A bgr_opamp with two-finger sides and a trim DAC, either as a schematic with the DAC in
+    its own subcircuit or flattened with numbered devices, swapped ends and dummies."""
+    pair = "sky130_fd_pr__nfet_01v8_lvt w=5 l=2"
+    load = "sky130_fd_pr__pfet_01v8 w=5 l=2"
+    unit = "sky130_fd_pr__nfet_01v8 w=2 l=8"
+    half = "sky130_fd_pr__nfet_01v8 w=2 l=16.6"
+    head = ".subckt bgr_opamp vdd vss va vb vref ibias_tail ibias_out idac cal trim5 trim4 " \
+           "trim3 trim2 trim1 trim0 cmp"
+    if extracted:
+        lines = [head]
+        devices = [f"diode inm tail vss {pair}", f"tail inm diode vss {pair}",
+                   f"out1 va tail vss {pair}", f"tail va out1 vss {pair}",
+                   f"diode diode vdd vdd {load}", f"vdd diode diode vdd {load}",
+                   f"out1 diode vdd vdd {load}", f"vdd diode out1 vdd {load}",
+                   f"vss vss vss vss {unit}", f"idac idac vss vss {unit}",
+                   f"xdac_half idac vss vss {half}"]
+        devices += [f"vss idac xdac_bit{index % 6} vss {unit}" for index in range(63)]
+        lines += [f"X{number} {device}" for number, device in enumerate(devices)]
+        return "\n".join(lines + [".ends bgr_opamp"]) + "\n"
+    lines = [head,
+             f"XM1 diode inm tail vss {pair} mult=2 m=2",
+             f"XM2 out1 va tail vss {pair} mult=2 m=2",
+             f"XM3 diode diode vdd vdd {load} mult=2 m=2",
+             f"XM4 out1 diode vdd vdd {load}",
+             f"+ mult=2 m=2",
+             "Xdac vdd vss idac out1 diode cal trim5 trim4 trim3 trim2 trim1 trim0 bgr_trimdac",
+             ".ends bgr_opamp",
+             ".subckt bgr_trimdac vdd vss idac out1 diode cal trim5 trim4 trim3 trim2 trim1 trim0",
+             f"XR0 idac idac vss vss {unit}",
+             f"XH half idac vss vss {half}"]
+    lines += [f"XU{index} bit{index % 6} idac vss vss {unit}" for index in range(63)]
+    return "\n".join(lines + [".ends bgr_trimdac"]) + "\n"
+
+
+@pytest.mark.parametrize("extracted", [False, True])
+def test_opamp_groups_schematic_and_extracted(extracted):
+    groups = bench_model.opamp_groups(bench_model.kit_devices(opamp_text(extracted), "bgr_opamp", "xamp"))
+    # two fingers of 5 x 2 a side, whether by mult or by two instances
+    assert bench_model.side_area(groups["pair_va"]) == ("nfet_01v8_lvt", 20.0)
+    assert bench_model.side_area(groups["pair_inm"]) == ("nfet_01v8_lvt", 20.0)
+    assert bench_model.side_area(groups["load_out1"]) == ("pfet_01v8", 20.0)
+    assert bench_model.side_area(groups["load_diode"]) == ("pfet_01v8", 20.0)
+    assert len(groups["unit"]) == 63
+    assert groups["half"][0]["l"] == 16.6
+    paths = {device["path"] for role in groups.values() for device in role}
+    if extracted:
+        assert "@m.xamp.x2.msky130_fd_pr__nfet_01v8_lvt" in paths
+        assert "@m.xamp.x9.msky130_fd_pr__nfet_01v8" not in paths       # reference diode
+    else:
+        assert "@m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt" in groups["pair_va"][0]["path"]
+        assert groups["unit"][0]["path"] == "@m.xamp.xdac.xu0.msky130_fd_pr__nfet_01v8"
+        assert groups["half"][0]["drain"] == "xdac.half"
+
+
+def test_opamp_groups_missing_devices_fail():
+    text = opamp_text(True)
+    with pytest.raises(MeasureError, match="device groups"):
+        bench_model.opamp_groups(bench_model.kit_devices(
+            text.replace("X11 vss idac xdac_bit0 vss", "X11 vss vss xdac_bit0 vss"), "bgr_opamp", "xamp"))
+    with pytest.raises(MeasureError, match="reference diode"):
+        bench_model.opamp_groups(bench_model.kit_devices(
+            text.replace("X9 idac idac vss vss", "X9 vss vss vss vss"), "bgr_opamp", "xamp"))
+    with pytest.raises(MeasureError, match="no .subckt bgr_opamp"):
+        bench_model.kit_devices(text.replace("bgr_opamp", "other"), "bgr_opamp", "xamp")
+
+
+def test_mismatch_sigmas_from_areas_and_gm():
+    groups = bench_model.opamp_groups(bench_model.kit_devices(opamp_text(False), "bgr_opamp", "xamp"))
+    devices = {"pair_gm": 40e-6, "load_gm": 20e-6, "unit_gm_id": 25.0, "half_gm_id": 26.0}
+    sigmas = bench_model.mismatch_sigmas(groups, devices, 34436.0)
+    # 5.456 mV um / sqrt(20) = 1.2200 mV a pair side, 5.856 / sqrt(20) x 20/40 = 0.6547 mV a load
+    pair, load = 5.456e-3 / math.sqrt(20), 5.856e-3 / math.sqrt(20) * 0.5
+    assert sigmas.offset_v == pytest.approx(math.sqrt(2 * pair ** 2 + 2 * load ** 2), rel=1e-12)
+    assert sigmas.offset_v == pytest.approx(1.9581e-3, rel=1e-4)
+    assert sigmas.dac_unit == pytest.approx(25.0 * 3.356e-3 / 4, rel=1e-12)
+    assert sigmas.dac_half == pytest.approx(26.0 * 3.356e-3 / math.sqrt(2 * 16.6), rel=1e-12)
+
+
+def opamp_log(vos=(-0.3e-3, 2.6e-3, -2.4e-3, 0.1e-3), vref=1.236, temps=2, bias_dac=2.5e-7):
+    lines = []
+    for index in range(temps):
+        for number, value in enumerate(vos):
+            lines.append(f"block_point {index} {number} {value + index * 1e-5} {vref}")
+    lines += [f"bias_tail = 1e-6", "bias_out = 1e-6", f"bias_dac = {bias_dac}"]
+    rows = [(0, 1e-6, 23e-6), (0, 1e-6, 23e-6), (1, 1.1e-6, 25e-6), (1, 0.9e-6, 21e-6),
+            (2, -1.1e-6, 17e-6), (2, -1.1e-6, 17e-6), (3, -1.1e-6, 17e-6), (3, -1.1e-6, 17e-6)]
+    rows += [(4, 9e-9, 2.1e-7)] * 62 + [(4, 11e-9, 2.5e-7), (5, 4.5e-9, 1.2e-7)]
+    lines += [f"device_point {number} {current} {gm}" for number, current, gm in rows]
+    return "\n".join(lines) + "\n"
+
+
+def block_setting():
+    groups = bench_model.opamp_groups(bench_model.kit_devices(opamp_text(True), "bgr_opamp", "xamp"))
+    return groups, {"temp": [27.0, 0.0], "vref": [1.236, 1.2361]}
+
+
+def test_opamp_log_known_answer():
+    groups, targets = block_setting()
+    offsets, devices = bench_model.read_opamp(opamp_log(), targets, groups)
+    assert offsets["held"] == pytest.approx([0.1e-3, 0.11e-3], abs=1e-15)
+    assert offsets["low"][0] == pytest.approx(2.6e-3)
+    # a side is the sum of its fingers, and the two sides are averaged
+    assert devices["pair_current"] == pytest.approx(2.0e-6, rel=1e-12)
+    assert devices["pair_gm"] == pytest.approx(46e-6, rel=1e-12)
+    assert devices["load_current"] == pytest.approx(2.2e-6, rel=1e-12)
+    assert devices["unit_current"] == pytest.approx((62 * 9 + 11) / 63 * 1e-9, rel=1e-12)
+    assert devices["unit_gm_id"] == pytest.approx((62 * 2.1e-7 + 2.5e-7) / (62 * 9e-9 + 11e-9), rel=1e-12)
+    assert devices["half_gm_id"] == pytest.approx(1.2e-7 / 4.5e-9, rel=1e-12)
+    codes = {"low": 25, "high": 37}
+    assert bench_model.block_lsb(offsets, codes)[0] == pytest.approx(5e-3 / 12, rel=1e-12)
+    with pytest.raises(MeasureError, match="implausible"):
+        bench_model.block_lsb({"low": [2.6e-3], "high": [-2.4e-3]}, {"low": 37, "high": 25})
+
+
+def test_opamp_log_faults_fail():
+    groups, targets = block_setting()
+    text = opamp_log()
+    with pytest.raises(MeasureError, match="points missing"):
+        bench_model.read_opamp(text.replace("block_point 1 3", "block_dropped 1 3"), targets, groups)
+    with pytest.raises(MeasureError, match="out of place"):
+        bench_model.read_opamp(text + "block_point 0 3 1e-4 1.236\n", targets, groups)
+    with pytest.raises(MeasureError, match="servo lost it"):
+        bench_model.read_opamp(opamp_log(vref=1.2), targets, groups)
+    with pytest.raises(MeasureError, match="bias block dead"):
+        bench_model.read_opamp(opamp_log(bias_dac=0.0), targets, groups)
+    with pytest.raises(MeasureError, match="operating points for 63 unit"):
+        bench_model.read_opamp(text.replace("device_point 4 1.1e-08", "device_gone 4 1.1e-08"), targets, groups)
+    with pytest.raises(MeasureError, match="unparsed line"):
+        bench_model.read_opamp(text.replace("block_point 0 0 -0.0003", "block_point 0 0 nan"), targets, groups)
+
+
+def test_loop_targets_hand_value():
+    # R1 = 50 kOhm: 1.075692 uA a branch, both drawn from VREF
+    targets = bench_model.loop_targets(ideal_pnp(), flat_resistor(), [27.0, 27.0])
+    assert targets["current"] == pytest.approx([2.151384e-6] * 2, rel=1e-5)
+    assert targets["va"][0] == pytest.approx(0.716562, abs=1e-6)
+    assert targets["vref"][0] == pytest.approx(1.254408, abs=1e-6)
 
 
 # noise

@@ -94,7 +94,7 @@ def test_ramp_figures_missing_ramp_fails():
 
 
 def test_ramp_decks_differ_only_in_the_ramp(monkeypatch):
-    monkeypatch.setattr(ramps.calib, "common_lines", lambda setup: [])
+    monkeypatch.setattr(ramps.circuit, "common_lines", lambda setup: [])
     setup = {"vdd": VDD}
     decks = {name: ramps.ramp_lines(setup, name, ramp) for name, ramp in ramps.RAMPS}
     reference = decks["10us"]
