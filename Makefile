@@ -10,6 +10,7 @@ all: cosim layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/sweeps.mk
 
 gmid:
 	$(PYTHON) model/gmid.py

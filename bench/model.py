@@ -196,6 +196,20 @@ def loop_targets(pnp, unit, temps):
             "current": loop["i1"] + loop["i2"]}
 
 
+def top_instance(cell, renamed, top=ROOT / "ip" / "bgr_top.spice"):
+    """The instance line of a block as bgr_top wires it, with the logic pins taken straight
+    from the bench instead of the kit buffers and some nets renamed."""
+    cells = subcircuits(pathlib.Path(top).read_text())
+    lines = [words for words in cells.get("bgr_top", {"body": []})["body"]
+             if words[-1] == cell and words[0].lower().startswith("x")]
+    if len(lines) != 1:
+        raise measure.MeasureError(f"bgr_top places {cell} {len(lines)} times")
+    names = {"vss": "0", "cal_a": "cal", **{f"trim{bit}_a": f"trim{bit}" for bit in range(6)}}
+    names.update(renamed)
+    words = lines[0]
+    return " ".join([words[0]] + [names.get(net, net) for net in words[1:-1]] + [cell])
+
+
 def opamp_deck(setup, codes, targets, groups):
     """bgr_opamp with its trim DAC and bgr_bias alone, cal low. VA is held at the loop's
     common mode, VB servoed until the output sits at the loop's VREF with the core's current
@@ -210,7 +224,8 @@ def opamp_deck(setup, codes, targets, groups):
         f"Vsup vdd 0 {vdd}",
         "",
         "* bias block as in bgr_top, each output through an ammeter",
-        "Xbias vdd 0 kick cal tail_bias out_bias dac_bias vref bgr_bias",
+        top_instance("bgr_bias", {"ibias_tail": "tail_bias", "ibias_out": "out_bias",
+                                  "idac": "dac_bias"}),
         "Vtail tail_bias ibias_tail 0",
         "Vout out_bias ibias_out 0",
         "Vdac dac_bias idac 0",
@@ -223,8 +238,7 @@ def opamp_deck(setup, codes, targets, groups):
         level = vdd if codes["held"] >> bit & 1 else 0
         lines += [f"Vh{bit} h{bit} 0 {level}", f"Rh{bit} h{bit} trim{bit} 1k"]
     lines += [
-        "Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 "
-        "trim0 cmp bgr_opamp",
+        top_instance("bgr_opamp", {}),
         "",
         "* VA at the common mode, VB from the servo",
         f"Vva va 0 {targets['va'][0]:.6f}",

@@ -346,7 +346,33 @@ def calibrated_parts(pnp, unit, temp, sigmas, vos_mid, lsb, beta, count=1000, se
         q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temp, pnp.n, beta),
         q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temp, pnp.n, beta),
     )
-    return {"vref": loop["vref"], "code": code, "residual": residual}
+    return {"vref": loop["vref"], "code": code, "residual": residual, "parts": parts}
+
+
+def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta):
+    """VREF of each calibrated part over temperature with its code held.
+
+    vos_mid and lsb are the nominal mid-code offset and trim step at each temperature, and
+    beta the pnp's at each. A part's threshold offset and DAC errors stay as drawn, so its
+    residual follows the nominal offset and the step's drift. One row a temperature.
+    """
+    parts = calibrated["parts"]
+    temps = finite(temps, "temperatures").reshape(-1, 1)
+    vos_mid = finite(vos_mid, "mid-code offsets").reshape(-1, 1)
+    lsb = finite(lsb, "trim steps").reshape(-1, 1)
+    beta = finite(beta, "pnp beta").reshape(-1, 1, 1)
+    if not temps.shape == vos_mid.shape == lsb.shape or beta.shape[0] != temps.shape[0]:
+        raise ModelError("temperatures, offsets, steps and beta differ in length")
+    residual = offset_at_code(vos_mid + parts["offset"], calibrated["code"], lsb, parts["dac"])
+    loop = solve_loop(
+        pnp, unit, temps, residual,
+        r2a=1 + parts["r2a"].mean(axis=1),
+        r2b=1 + parts["r2b"].mean(axis=1),
+        r1=1 + parts["r1"].mean(axis=1),
+        q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temps[..., None], pnp.n, beta),
+        q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temps[..., None], pnp.n, beta),
+    )
+    return {"vref": loop["vref"], "residual": residual}
 
 
 def spread_3sigma_pct(vref):

@@ -448,3 +448,48 @@ def test_noise_refuses_a_short_or_bad_sweep():
         model.noise_estimate_uvrms(freq, np.full(freq.size, -1e-7))
     with pytest.raises(ModelError):
         model.noise_estimate_uvrms(freq[::-1], np.full(freq.size, 1e-7))
+
+
+# held-code curves of calibrated parts
+
+def test_held_curves_meet_the_calibration_at_its_temperature():
+    sigmas = model.Sigmas(2e-3, 3e-3, 2e-3, 2.5e-2, 2e-2, 1.4e-2)
+    pnp, unit = ideal_pnp(), flat_resistor()
+    parts = model.calibrated_parts(pnp, unit, 27.0, sigmas, 1e-4, 4e-4, 14.0, count=200)
+    curves = model.held_curves(pnp, unit, [0.0, 27.0, 85.0], parts, [1.3e-4, 1e-4, 0.4e-4],
+                               [3.7e-4, 4e-4, 4.6e-4], [13.0, 14.0, 15.0])
+    assert curves["vref"].shape == (3, 200)
+    assert np.allclose(curves["vref"][1], parts["vref"], rtol=0, atol=1e-12)
+    assert np.allclose(curves["residual"][1], parts["residual"], rtol=0, atol=1e-15)
+
+
+def test_held_curves_follow_the_step_drift():
+    # no mismatch: vos_mid of 2.2 LSB at 27 C gives code 34, and at 85 C the residual is
+    # vos_mid(85) - 2 LSB(85) = 1.0 mV - 2 x 0.5 mV = 0
+    sigmas = model.Sigmas(0, 0, 0, 0, 0, 0)
+    pnp, unit = ideal_pnp(), flat_resistor()
+    parts = model.calibrated_parts(pnp, unit, 27.0, sigmas, 0.88e-3, 0.4e-3, 14.0, count=3)
+    assert list(parts["code"]) == [34, 34, 34]
+    curves = model.held_curves(pnp, unit, [27.0, 85.0], parts, [0.88e-3, 1.0e-3], [0.4e-3, 0.5e-3],
+                               [14.0, 14.0])
+    assert curves["residual"][0] == pytest.approx([0.08e-3] * 3, abs=1e-15)
+    assert curves["residual"][1] == pytest.approx([0.0] * 3, abs=1e-15)
+    nominal = model.solve_loop(pnp, unit, 85.0, 0.0)["vref"]
+    assert curves["vref"][1] == pytest.approx([nominal] * 3, abs=1e-12)
+    with pytest.raises(ModelError, match="differ in length"):
+        model.held_curves(pnp, unit, [27.0, 85.0], parts, [0.88e-3], [0.4e-3, 0.5e-3], [14.0, 14.0])
+
+
+def test_block_instances_follow_the_top_level(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt bgr_top vdd vss vref cal\n"
+                   "Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref flat_ok bgr_bias\n"
+                   "Xamp vdd vss va vb vref ibias_tail ibias_out idac cal_a trim5_a trim4_a\n"
+                   "+ trim3_a trim2_a trim1_a trim0_a cmp bgr_opamp\n"
+                   ".ends bgr_top\n")
+    line = bench_model.top_instance("bgr_bias", {"idac": "dac_bias"}, top)
+    assert line == "Xbias vdd 0 kick cal ibias_tail ibias_out dac_bias vref flat_ok bgr_bias"
+    line = bench_model.top_instance("bgr_opamp", {}, top)
+    assert line.endswith("idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bgr_opamp")
+    with pytest.raises(MeasureError, match="places bgr_core 0 times"):
+        bench_model.top_instance("bgr_core", {}, top)
