@@ -521,7 +521,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
             "noise_uvrms": model.noise_estimate_uvrms(*noise, *NOISE_BAND),
             "code_model": int(model.sar_search(corner["mid"], lsb)),
             "error_fixed_offset_mv": vref_error_mv(fixed["vref"], transistor_vref),
-            "block_offset_error_mv": measure.worst_magnitude(swept["held"] - loop_vos) * 1e3,
+            "block_offset_error_uv": measure.worst_magnitude(swept["held"] - loop_vos) * 1e6,
             "vos_block_held_mv": corner["held"] * 1e3,
             "vos_block_mid_mv": corner["mid"] * 1e3,
             "lsb_mv": lsb * 1e3,
