@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure  # noqa: E402
-from bench.post_startup import code_at_end  # noqa: E402
+from bench.circuit import code_at_end  # noqa: E402
 
 RAMP_END = 10e-6
 WAVES = ["vref", "por_n", "isup", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
