@@ -185,11 +185,11 @@ SERVO_GAIN = 100
 TARGET_TOLERANCE = 1e-3
 
 
-def loop_targets(pnp, unit, temps):
+def loop_targets(pnp, unit, temps, r2_extra=0.0):
     """Closed-loop VA, VREF and core current of the model with no offset, which set the
     op-amp block's common mode, output level and load."""
     try:
-        loop = model.solve_loop(pnp, unit, np.asarray(temps, dtype=float))
+        loop = model.solve_loop(pnp, unit, np.asarray(temps, dtype=float), r2_extra=r2_extra)
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
     return {"temp": list(temps), "va": loop["va"], "vref": loop["vref"],
@@ -390,9 +390,12 @@ def block_deck(setup):
             f"Vqb{index} qb{index} 0 0",
             f"XQ{index} 0 qb{index} qe{index} sky130_fd_pr__pnp_05v5_W3p40L3p40",
         ]
+    _, fraction_width, fraction_length = device_size(ROOT / "ip" / "bgr_core.spice", "XR2af")
     lines += [
         f"Iru 0 ru dc {RESISTOR_CURRENT:g} ac 1",
         f"XRU ru 0 0 sky130_fd_pr__res_high_po w={width:g} l={length:g}",
+        f"Irf 0 rf dc {RESISTOR_CURRENT:g}",
+        f"XRF rf 0 0 sky130_fd_pr__res_high_po w={fraction_width:g} l={fraction_length:g}",
         circuit.TIGHT,
         ".options sparse",
         ".control",
@@ -407,6 +410,8 @@ def block_deck(setup):
         "  op",
         "  let temperature_now = $temperature",
         "  wrdata model_blocks.dat " + " ".join(BLOCK_VECTORS),
+        "  let fraction_now = v(rf) / v(ru)",
+        '  echo "fraction_point $temperature $&fraction_now"',
         "end",
         ".endc",
         ".end",
@@ -428,6 +433,18 @@ def read_blocks(path):
         "vbe": table[:, 2:2 + count],
         "base": np.abs(table[:, 2 + count:2 + 2 * count]),
     }
+
+
+def read_fraction(text):
+    """The short R2 segment against the resistor unit, at each block temperature."""
+    points = measure.read_points(text, "fraction_point", 2)
+    temps = [point[0] for point in points]
+    if temps != list(BLOCK_TEMPS):
+        raise measure.MeasureError(f"fraction segment at {temps}, not {list(BLOCK_TEMPS)}")
+    ratios = measure.finite([point[1] for point in points], "fraction segment")
+    if not np.all((0 < ratios) & (ratios < 1)):
+        raise measure.MeasureError(f"fraction segment {ratios} of a unit is not a short segment")
+    return {"temp": np.array(temps), "ratio": ratios}
 
 
 def block_models(blocks):
@@ -487,7 +504,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
     """Every figure of the bench. The model's offset, trim step and mid-code offset come from
     the op-amp block run, whose first point is at the corner temperature and the rest at the
     temperatures of the transistors' sweep."""
-    pnp, unit, fit_residual, blocks, resistor_noise = fits
+    pnp, unit, fit_residual, blocks, resistor_noise, r2_extra = fits
     offsets, devices, codes = block
     temps = np.array(sweep["temp"], dtype=float)
     transistor_vref = np.array(sweep["vref"], dtype=float)
@@ -506,15 +523,16 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
     resistor_noise_check(resistor_noise, resistance, corner_temp)
     try:
         # VREF against temperature with the block's offset at the held code
-        curve = model.solve_loop(pnp, unit, temps, swept["held"])
-        fixed = model.solve_loop(pnp, unit, temps, corner["held"])
-        shifted = model.solve_loop(pnp, unit, corner_temp, np.array([corner["low"], corner["high"]]))
+        curve = model.solve_loop(pnp, unit, temps, swept["held"], r2_extra=r2_extra)
+        fixed = model.solve_loop(pnp, unit, temps, corner["held"], r2_extra=r2_extra)
+        shifted = model.solve_loop(pnp, unit, corner_temp, np.array([corner["low"], corner["high"]]),
+                                   r2_extra=r2_extra)
         model_gain = (shifted["vref"][1] - shifted["vref"][0]) / (corner["low"] - corner["high"])
 
         # calibrated spread, mismatch only
         sigmas = mismatch_sigmas(devices["groups"], devices, resistance)
         parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, corner["mid"], lsb,
-                                       beta_at(blocks, corner_temp), DRAWS, SEED)
+                                       beta_at(blocks, corner_temp), DRAWS, SEED, r2_extra)
         figures = {
             "error_mv": vref_error_mv(curve["vref"], transistor_vref),
             "vref_3sigma_pct": model.spread_3sigma_pct(parts["vref"]),
@@ -538,6 +556,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
             "dac_unit_gm_id": devices["unit_gm_id"],
             "pnp_fit_uv": fit_residual * 1e6,
             "unit_kohm": resistance / 1e3,
+            "r2_extra_units": r2_extra,
         }
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
@@ -546,6 +565,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
         "code": int(code),
         "pnp": dataclasses.asdict(pnp),
         "resistor": dataclasses.asdict(unit),
+        "r2_extra": float(r2_extra),
         "sigmas": dataclasses.asdict(sigmas),
         "beta_temp": [float(value) for value in blocks["temp"]],
         "beta": [float(beta_at(blocks, value)) for value in blocks["temp"]],
@@ -589,18 +609,20 @@ def main():
     resistor_noise = measure.read_figures(text, ["resistor_noise"])["resistor_noise"]
     blocks = read_blocks(folder / "model_blocks.dat")
     pnp, unit, fit_residual = block_models(blocks)
+    fraction = read_fraction(text)
+    r2_extra = float(np.interp(corner_temp, fraction["temp"], fraction["ratio"]))
 
     # op-amp block at the model's closed-loop levels
     low, high = step_codes(code)
     codes = {"held": code, "mid": model.MID_CODE, "low": low, "high": high}
     groups = opamp_groups(kit_devices(pathlib.Path(setup["netlist"]).read_text(), "bgr_opamp", "xamp"))
-    targets = loop_targets(pnp, unit, [corner_temp] + list(sweep["temp"]))
+    targets = loop_targets(pnp, unit, [corner_temp] + list(sweep["temp"]), r2_extra)
     text = circuit.run_ngspice(folder, "model_opamp", opamp_deck(setup, codes, targets, groups))
     offsets, devices = read_opamp(text, targets, groups)
     devices["groups"] = groups
 
     figures, parameters = model_figures(
-        corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise),
+        corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise, r2_extra),
         (offsets, devices, codes), (noise["scale"], noise["onoise"]))
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"error_mv = {figures.pop('error_mv'):.6g}")

@@ -9,7 +9,8 @@ CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 
 # core
-Q2_UNITS = 8
+Q1_UNITS = 2
+Q2_UNITS = 16
 R2_UNITS = 10
 R1_UNITS = 1
 
@@ -156,12 +157,13 @@ def fit_resistor(temps, values, t0=27.0):
 
 # loop
 
-def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2=1.0):
+def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2=1.0,
+               r2_extra=0.0):
     """Branch currents, VA, VB and VREF of the loop that holds VA - VB = offset.
 
-    Q1 (one unit) sits under R2a and Q2 (eight units) under R2b and R1, so
+    Q1 (two units) sits under R2a and Q2 (sixteen units) under R2b and R1, so
 
-        VBE(I1, IS1) - VBE(I2, 8 IS2) - I2 R1 = Vos
+        VBE(I1, 2 IS1) - VBE(I2, 16 IS2) - I2 R1 = Vos
         I1 R2a - I2 R2b + Vos = 0
 
     which is the same as
@@ -169,20 +171,22 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
         VREF = VBE1 - Vos + (R2b/R1) (n VT ln(8 (IS2/IS1) (I1/I2)) - Vos)
 
     with I1/I2 = (R2b - Vos/I2)/R2a. r2a, r2b and r1 scale the nominal strings, q1 and q2
-    the saturation current of Q1 and the mean of the Q2 units. Every argument broadcasts.
+    the mean saturation current of the Q1 and the Q2 units, and r2_extra is the short
+    segment that each R2 string carries beyond its whole units, in units. Every argument
+    broadcasts.
     """
     nvt = pnp.ideality(temp) * thermal_voltage(temp)
     segment = unit.resistance(temp)
-    top_a = R2_UNITS * segment * np.asarray(r2a, dtype=float)
-    top_b = R2_UNITS * segment * np.asarray(r2b, dtype=float)
+    top_a = (R2_UNITS + r2_extra) * segment * np.asarray(r2a, dtype=float)
+    top_b = (R2_UNITS + r2_extra) * segment * np.asarray(r2b, dtype=float)
     bottom = R1_UNITS * segment * np.asarray(r1, dtype=float)
-    log_is1 = pnp.log_saturation(temp) + np.log(np.asarray(q1, dtype=float))
+    log_is1 = pnp.log_saturation(temp) + np.log(Q1_UNITS * np.asarray(q1, dtype=float))
     log_is2 = pnp.log_saturation(temp) + np.log(Q2_UNITS * np.asarray(q2, dtype=float))
     offset = np.asarray(offset, dtype=float)
 
     shape = np.broadcast_shapes(np.shape(nvt), top_a.shape, top_b.shape, bottom.shape,
                                 log_is1.shape, log_is2.shape, offset.shape)
-    start = np.log(nvt * np.log(Q2_UNITS) / bottom)
+    start = np.log(nvt * np.log(Q2_UNITS / Q1_UNITS) / bottom)
     x = np.broadcast_to(start, shape).copy()
     y = x.copy()
 
@@ -207,13 +211,13 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     return {"vref": va + top_a * i1, "va": va, "vb": va - offset, "i1": i1, "i2": i2}
 
 
-def ptat_term(pnp, unit, temp):
+def ptat_term(pnp, unit, temp, r2_extra=0.0):
     """VREF - VBE1 of a matched loop with no offset, (R2/R1) n VT ln 8 for ideal devices."""
-    loop = solve_loop(pnp, unit, temp)
+    loop = solve_loop(pnp, unit, temp, r2_extra=r2_extra)
     return loop["vref"] - loop["va"]
 
 
-def offset_gain(ratio=R2_UNITS / R1_UNITS, pnp_ratio=Q2_UNITS):
+def offset_gain(ratio=R2_UNITS / R1_UNITS, pnp_ratio=Q2_UNITS / Q1_UNITS):
     """-dVREF/dVos of an ideal loop, (G + a)(1 + (1 + a)/G) with G = R2/R1, a = 1/ln 8.
 
     The first-order 1 + R2/R1 leaves out that the offset also lowers the branch current,
@@ -310,9 +314,9 @@ def draw_parts(count, sigmas, seed=1):
         "r2a": rng.normal(0, sigmas.resistor, (count, R2_UNITS)),
         "r2b": rng.normal(0, sigmas.resistor, (count, R2_UNITS)),
         "r1": rng.normal(0, sigmas.resistor, (count, R1_UNITS)),
-        "q1_is": rng.normal(0, sigmas.pnp_is, (count, 1)),
+        "q1_is": rng.normal(0, sigmas.pnp_is, (count, Q1_UNITS)),
         "q2_is": rng.normal(0, sigmas.pnp_is, (count, Q2_UNITS)),
-        "q1_bf": rng.normal(0, sigmas.pnp_bf, (count, 1)),
+        "q1_bf": rng.normal(0, sigmas.pnp_bf, (count, Q1_UNITS)),
         "q2_bf": rng.normal(0, sigmas.pnp_bf, (count, Q2_UNITS)),
         "dac": rng.normal(0, sigmas.dac_unit, (count, CODES - 1)),
         "half": rng.normal(0, sigmas.dac_half, count),
@@ -331,7 +335,8 @@ def pnp_scale(is_error, bf_error, temp, n, beta):
     return np.mean(factor, axis=-1)
 
 
-def calibrated_parts(pnp, unit, temp, sigmas, vos_mid, lsb, beta, count=1000, seed=1):
+def calibrated_parts(pnp, unit, temp, sigmas, vos_mid, lsb, beta, count=1000, seed=1,
+                     r2_extra=0.0):
     """VREF of `count` parts calibrated at temp: each part's search with its own DAC, then
     its loop with its resistors, pnp units and residual offset."""
     parts = draw_parts(count, sigmas, seed)
@@ -345,11 +350,12 @@ def calibrated_parts(pnp, unit, temp, sigmas, vos_mid, lsb, beta, count=1000, se
         r1=1 + parts["r1"].mean(axis=1),
         q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temp, pnp.n, beta),
         q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temp, pnp.n, beta),
+        r2_extra=r2_extra,
     )
     return {"vref": loop["vref"], "code": code, "residual": residual, "parts": parts}
 
 
-def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta):
+def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta, r2_extra=0.0):
     """VREF of each calibrated part over temperature with its code held.
 
     vos_mid and lsb are the nominal mid-code offset and trim step at each temperature, and
@@ -371,6 +377,7 @@ def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta):
         r1=1 + parts["r1"].mean(axis=1),
         q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temps[..., None], pnp.n, beta),
         q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temps[..., None], pnp.n, beta),
+        r2_extra=r2_extra,
     )
     return {"vref": loop["vref"], "residual": residual}
 

@@ -25,11 +25,20 @@ def flat_resistor(r0=50e3):
 # core equations
 
 def test_ideal_vref_hand_value():
-    # R1 = 50 kOhm: I = VT ln 8 / R1 = 1.075692 uA, VBE = VT ln(I / 1e-18) = 0.716562 V
+    # R1 = 50 kOhm: I = VT ln 8 / R1 = 1.075692 uA, VBE = VT ln(I / (2 x 1e-18)) = 0.698633 V
     loop = model.solve_loop(ideal_pnp(), flat_resistor(), 27.0)
     assert loop["i1"] == pytest.approx(1.075692e-6, rel=1e-5)
-    assert loop["va"] == pytest.approx(0.716562, abs=1e-6)
-    assert loop["vref"] == pytest.approx(1.254408, abs=1e-6)
+    assert loop["va"] == pytest.approx(0.698633, abs=1e-6)
+    assert loop["vref"] == pytest.approx(1.236479, abs=1e-6)
+
+
+def test_extra_r2_segment_adds_its_share():
+    # half a unit more in each R2 string: VREF - VBE1 = 10.5 VT ln 8
+    plain = model.solve_loop(ideal_pnp(), flat_resistor(), 27.0)
+    longer = model.solve_loop(ideal_pnp(), flat_resistor(), 27.0, r2_extra=0.5)
+    assert longer["i1"] == pytest.approx(plain["i1"], rel=1e-9)
+    assert longer["vref"] - longer["va"] == pytest.approx(
+        1.05 * (plain["vref"] - plain["va"]), rel=1e-9)
 
 
 def test_ptat_term_ideal_devices():
@@ -86,13 +95,13 @@ def test_one_code_step_off_gives_about_four_and_a_half_mv():
 
 
 def test_box_tc_of_a_model_curve():
-    # With n = 1 and VBE0 + 10 VT0 ln 8 = EG the curve is EG + (1 - XTI) VT ln(T/T0):
+    # With n = 1 and VBE0 + 10 VT0 ln 8 = EG (Q1 of two units) the curve is EG + (1 - XTI) VT ln(T/T0):
     # 1.226656 V at 0 C, 1.220000 V at 27 C, 1.203642 V at 85 C, so 221.93 ppm/C.
     eg, xti = 1.22, 4.0
     unit = flat_resistor()
     vt0 = model.thermal_voltage(27.0)
     current = vt0 * math.log(8) / 50e3
-    is0 = current * math.exp(-(eg - 10 * vt0 * math.log(8)) / vt0)
+    is0 = current * math.exp(-(eg - 10 * vt0 * math.log(8)) / vt0) / model.Q1_UNITS
     curve = model.solve_loop(ideal_pnp(is0=is0, xti=xti, eg=eg), unit, TEMPS)["vref"]
     assert curve[0] == pytest.approx(1.226656, abs=1e-6)
     assert curve[-1] == pytest.approx(1.203642, abs=1e-6)
@@ -423,8 +432,8 @@ def test_loop_targets_hand_value():
     # R1 = 50 kOhm: 1.075692 uA a branch, both drawn from VREF
     targets = bench_model.loop_targets(ideal_pnp(), flat_resistor(), [27.0, 27.0])
     assert targets["current"] == pytest.approx([2.151384e-6] * 2, rel=1e-5)
-    assert targets["va"][0] == pytest.approx(0.716562, abs=1e-6)
-    assert targets["vref"][0] == pytest.approx(1.254408, abs=1e-6)
+    assert targets["va"][0] == pytest.approx(0.698633, abs=1e-6)
+    assert targets["vref"][0] == pytest.approx(1.236479, abs=1e-6)
 
 
 # noise
@@ -493,3 +502,27 @@ def test_block_instances_follow_the_top_level(tmp_path):
     assert line.endswith("idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp bgr_opamp")
     with pytest.raises(MeasureError, match="places bgr_core 0 times"):
         bench_model.top_instance("bgr_core", {}, top)
+
+
+# short R2 segment
+
+def fraction_log(*points):
+    return "\n".join(["noise", *(f"fraction_point {t:g} {ratio}" for t, ratio in points), "done"])
+
+
+def test_fraction_segment_read_at_each_temperature():
+    fraction = bench_model.read_fraction(fraction_log((0, 0.361), (27, 0.362), (85, 0.364)))
+    assert list(fraction["temp"]) == [0.0, 27.0, 85.0]
+    assert list(fraction["ratio"]) == pytest.approx([0.361, 0.362, 0.364])
+
+
+@pytest.mark.parametrize("text", [
+    fraction_log((0, 0.361), (27, 0.362)),
+    fraction_log((0, 0.361), (27, "nan"), (85, 0.364)),
+    fraction_log((0, 0.361), (27, 3.62), (85, 0.364)),
+    fraction_log((0, 0.361), (27, "0.36x"), (85, 0.364)),
+    "",
+])
+def test_fraction_segment_missing_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        bench_model.read_fraction(text)

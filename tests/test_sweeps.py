@@ -65,6 +65,7 @@ def parameters(**changes):
     temps = [0.0, 27.0, 85.0]
     data = {
         "corner_temp": 27.0, "code": 33, "lsb": 0.4e-3, "vos_mid": 0.5e-3, "draws": 50, "seed": 1,
+        "r2_extra": 0.3,
         "pnp": {"n": 1.0, "is0": 1e-18, "xti": 3.0, "eg": 1.12},
         "resistor": {"r0": 50e3, "tc1": 0.0, "tc2": 0.0},
         "sigmas": {"offset_v": 0, "resistor": 0, "pnp_is": 0, "pnp_bf": 0, "dac_unit": 0,
@@ -86,7 +87,8 @@ def test_draws_without_mismatch_are_the_nominal_part(tmp_path):
     assert set(parts["code"]) == {33}
     assert curves["residual"][:, 0] == pytest.approx([0.09e-3, 0.1e-3, 0.12e-3], abs=1e-15)
     pnp, unit = model.Pnp(1.0, 1e-18, 3.0, 1.12), model.Resistor(50e3, 0.0, 0.0)
-    nominal = model.solve_loop(pnp, unit, np.array([0.0, 27.0, 85.0]), [0.09e-3, 0.1e-3, 0.12e-3])
+    nominal = model.solve_loop(pnp, unit, np.array([0.0, 27.0, 85.0]), [0.09e-3, 0.1e-3, 0.12e-3],
+                               r2_extra=0.3)
     assert curves["vref"][:, 7] == pytest.approx(nominal["vref"], abs=1e-12)
     values, tc = draws.figures(setting, parts, curves)
     assert values["draws"] == 50
