@@ -233,3 +233,41 @@ because the start-up circuit injects into VREF below about 0.8 V and leaves the 
 dead DC solution. The case's expectation fails, so it stays in as a listed miss on
 ``signoff/pending``, and the refusal itself is tested on constructed logs of a dead and a
 stalled loop.
+
+Spread at the hot corner
+------------------------
+
+With R1 as one 0.69 x 72 um segment the model's calibrated spread was 0.56 to 0.79 % at 3
+sigma (whole run on commit 62edc4d), worst at ff_hot. Taking the terms out one at a time in the
+model at ff_hot (block runs of that corner, 4000 draws, a script we don't keep) gave 0.42 %
+for quantisation, 0.27 % for the resistors, 0.36 % for the pnp IS and 0.13 % for the pnp BF.
+The IS term is large at 85 C because the kit draws IS and XTI of a unit as one number, so an
+IS error grows away from the model's 30 C, and Q1 was a single unit. Four times the resistor
+area alone brought ff_hot to 0.62 %. The core now has sixteen times the area (w=2.85 l=291
+units) and Q1 as two units against sixteen, still 1:8, which halves the variance of the pnp
+term. Q1's lower current density lowers VBE1 by VT ln 2 and steepens it, so R2 carries a short
+segment (l=105, about 0.36 of a unit) that restores the balance of the linear terms. The model
+reads the segment's share from its own block run. The quantisation term at ff_hot is left to
+the flat trim reference, which holds the trim step near its tt value.
+
+Curvature correction
+--------------------
+
+The plan couples a pnp Q3 of eight units, biased at a flat current, into Q2's emitter node
+with R3 near zero. We tried it in a scratch deck of the core alone (VA = VB balance, tt, 0 to
+85 C in 5 C steps, an ideal flat current for I3, the linear term re-balanced at each point by a
+res_high_po segment added to R1), and it raised the box TC in every case:
+
+- 1:8 core of w=1.41 units, R3 about 0, I3 of 0.25, 0.5 and 1 uA: 14.3, 13.5 and 16.6 ppm/C
+  against 11.4 ppm/C without Q3, with VREF falling to 1.21, 1.19 and 1.14 V.
+- The same with R3 = 10 kOhm and I3 of 1, 2 and 4 uA: 13.1, 15.9 and 38 ppm/C.
+- The 2:16 core, R3 of 0, 3 and 10 kOhm and I3 of 0.4, 0.8 and 1.6 uA: 13.2 to 26.8 ppm/C
+  against 12.4 ppm/C without Q3, VREF 1.04 to 1.20 V.
+
+The hand analysis of the plan predicts the opposite sign. In these runs the correction comes
+with a flat current drawn out of Q2's emitter node instead: 10.9, 8.4, 8.5 and 6.2 ppm/C for
+0.3, 0.6, 0.9 and 1.2 uA, but VREF rises to 1.27, 1.32, 1.36 and 1.42 V, outside the locked
+windows, and the plan's resistive tap raises VREF rather than lowering it. A series resistor of
+zero TC in R1 also flattens the core (4.4 ppm/C at 1.21 V), which points at a mixed-material
+R1, but that is a change of architecture that the review has not seen. After these three
+attempts the correction is not built, and the fractional R2 stays.
