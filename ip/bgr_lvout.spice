@@ -47,12 +47,23 @@ XBD nb lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP pa tap tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XIM pb vref_lv tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 400 um2 a side against offset, 0.5 uA each in weak inversion
+* 400 um2 a side against offset, 0.5 uA each in weak inversion, gm about 10 uS
 XCA dm casc pa vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB og casc pb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLD dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLO og dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* moderate inversion: VSG stays under 1.1 V for the cascode's headroom at 1.71 V
+
+* bleed, 0.375 uA into each cascode source
+XBA pa kick bsa vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBB pb kick bsb vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPA bsa lv_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPB bsb lv_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror then carries a quarter of the pair's current, so its VSG is low enough for the
+* cascodes at 1.71 V and 0 C, and its output conductance falls by four.
+
+* mirror, each side a self-cascode of two pfets
+XLD sd dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLDC dm dm sd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLO so dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLOC og dm so vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation, dominant pole on og
 XRZ0 og z1 vss sky130_fd_pr__res_high_po w=0.69 l=72
@@ -65,8 +76,9 @@ XCD z4 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * left a residue of several mV at the end of each connection with the capacitor alone.
 
 * follower and its sink
-XF vdd og vref_lv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* weak inversion, so its output conductance is near ID/VT (6 uA with the load)
+XF vdd og vref_lv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=16 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt and wide, to keep og low enough for the mirror at 1.71 V. Weak inversion, so the
+* output conductance is near ID/VT, which recovers most of a sample's kick by itself.
 XS vref_lv nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 4 uA
 
