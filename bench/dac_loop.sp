@@ -22,6 +22,7 @@ Rcal cloop cal 1k
 * op-amp closed around the core, with its own bias and start-up
 Xbias vdd 0 kick cal ibias_tail ibias_out idac vref bgr_bias
 Xstart vdd 0 vref kick por_n bgr_startup
+Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
 + bgr_opamp
 Xcore vref va vb 0 bgr_core

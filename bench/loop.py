@@ -50,6 +50,7 @@ def loop_lines(setup, code, state, cextra):
         " trim2_a trim1_a trim0_a cmp bgr_opamp",
         "Xbias vdd 0 kick cal_a ibias_tail ibias_out idac vref bgr_bias",
         "Xstart vdd 0 vref kick por_n bgr_startup",
+        "Xlv vdd 0 vref kick low vref_lv bgr_lvout",
         f"Xload vref 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_MIM}",
         f"Cextra vref 0 {cextra:g}",
         "",

@@ -1,4 +1,4 @@
-* power-up circuit of the startup deck and the calib bench: the IP with its load, supply ramp,
+* power-up circuit of the startup deck and the calib bench: the IP with its loads, supply ramp,
 * clock and logic. The including deck gives bgr_top, the d_cosim model 'calibration' and
 * the parameter r_logic.
 * supply ramp through the bench supply's resistance, 10 us unless the deck sets ramp after
@@ -6,7 +6,16 @@
 .param ramp=10u
 Vsup vsrc 0 dc {vdd} ac 1 pwl(0 0 {ramp} {vdd})
 Rsup vsrc vdd 10
-Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top
+Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n lv_en vref_lv bgr_top
+
+* lv_en low, unless the deck sets lv_rise and lv_fall after the include
+.param lv_rise=1 lv_fall=2
+Vlv lvsrc 0 pwl(0 0 {lv_rise} 0 {lv_rise+20n} {vdd} {lv_fall} {vdd} {lv_fall+20n} 0)
+Rlv lvsrc lv_en 1k
+Clv lv_en 0 5f
+
+* 2 uA DC load on vref_lv at 0.82 V
+Rlvload vref_lv 0 410k
 
 * 2 pF MIM load on VREF
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

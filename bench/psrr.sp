@@ -2,10 +2,10 @@ rasa-bandgap supply rejection: small signal on VDD, loop closed at mid code
 .include $ROOT/ip/bgr_top.spice
 
 Vsup vdd 0 dc {vdd} ac 1
-Xdut vdd 0 vref low high low low low low low cmp por_n bgr_top
+Xdut vdd 0 vref low high low low low low low cmp por_n low vref_lv bgr_top
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* logic pins: cal low, code 100000, from a quiet logic supply
+* logic pins: cal low, code 100000, lv_en low, from a quiet logic supply
 Vlow low 0 0
 Vhigh high 0 {vdd}
 

@@ -4,7 +4,7 @@ rasa-bandgap loop start-up through bgr_startup alone: cal held low, code as give
 * supply ramp, 10 us, through the bench supply's resistance
 Vsup vsrc 0 pwl(0 0 10u {vdd})
 Rsup vsrc vdd 10
-Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n bgr_top
+Xdut vdd 0 vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n lv_en vref_lv bgr_top
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * held code and cal low, driven like logic outputs that track the supply
@@ -19,6 +19,7 @@ Vt2 t2 0 pwl(0 0 10u {bit2*vdd})
 Vt1 t1 0 pwl(0 0 10u {bit1*vdd})
 Vt0 t0 0 pwl(0 0 10u {bit0*vdd})
 Rcal 0 cal 1k
+Rlven 0 lv_en 1k
 Rt5 t5 trim5 1k
 Rt4 t4 trim4 1k
 Rt3 t3 trim3 1k

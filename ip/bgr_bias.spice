@@ -30,9 +30,10 @@ XMD idac kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * than into VREF (bias bench, tt). The small gate area keeps kick fast at start-up.
 
 * hold source, on while cal is high
-XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 12.5 units, 3.14 uA at tt: the core alone then sits within 12 mV of its closed-loop VREF
+* 17.5 units, 4.4 uA at tt: 3.14 uA for the core and 1.2 uA for bgr_lvout's divider, which
+* stays on VREF during cal
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1

@@ -36,6 +36,10 @@ XRD27 d27 d28 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRD28 d28 d29 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRD29 d29 vss vss sky130_fd_pr__res_high_po w=0.69 l=72
 
+* tap filter, 5 pF. The pair's gate charge moves when the buffer turns on or off, and without
+* this capacitor it pulled the tap by 0.2 V and VREF by 2.9 mV through the divider.
+XCT tap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * bias, one bgr_bias mirror unit on kick
 XMB nbs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB nbs lv_en nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,13 +55,15 @@ XIM pb vref_lv tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XCA dm casc pa vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB og casc pb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bleed, 0.375 uA into each cascode source
-XBA pa kick bsa vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBB pb kick bsb vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSPA bsa lv_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPB bsb lv_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bleed, 0.375 uA into each cascode source, from a local line
+XBN pbias nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA pa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBB pb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The mirror then carries a quarter of the pair's current, so its VSG is low enough for the
-* cascodes at 1.71 V and 0 C, and its output conductance falls by four.
+* cascodes at 1.71 V and 0 C, and its output conductance falls by four. The bleed has its own
+* gate line because devices on kick that switch with lv_en disturb every bias current of the
+* IP through it (8.7 mV on VREF at tt when the bleed was switched on kick).
 
 * mirror, each side a self-cascode of two pfets
 XLD sd dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -69,11 +75,10 @@ XLOC og dm so vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XRZ0 og z1 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRZ1 z1 z2 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRZ2 z2 z3 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XRZ3 z3 z4 vss sky130_fd_pr__res_high_po w=0.69 l=72
-XCD z4 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 pF behind 138 kOhm. The resistor gives the OTA a proportional gain near 1 above 230 kHz,
-* so a sample's kick is corrected there instead of being integrated on the capacitor, which
-* left a residue of several mV at the end of each connection with the capacitor alone.
+XCD z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.3 pF behind 103 kOhm, zero near 470 kHz. Above it the OTA is a proportional stage, so a
+* sample's kick is not integrated on the capacitor, which with the capacitor alone left
+* several mV at the end of each connection. A larger resistor rings after each kick.
 
 * follower and its sink
 XF vdd og vref_lv vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=16 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -96,5 +101,6 @@ XCR9 vref_lv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * off state, follower gate and output held low
 XPG og lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD vref_lv lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD vref_lv lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, so the output falls over a few microseconds and pulls less on the pair's gates
 .ends bgr_lvout

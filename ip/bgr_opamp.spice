@@ -35,7 +35,8 @@ XM7 out ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * output sink, 14 uA
 
 * replica of the network draw while the output is isolated
-XM8 replica ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+XM8 replica ibias_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+* 4 uA against 4.3 uA of core and lvout divider in closed loop
 XS8 out cal replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output switch

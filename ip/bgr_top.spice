@@ -1,5 +1,5 @@
-* bgr_top: rasa-bandgap, the five analog blocks wired, logic pins through kit buffers
-.subckt bgr_top vdd vss vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n
+* bgr_top: rasa-bandgap, the six analog blocks wired, logic pins through kit buffers
+.subckt bgr_top vdd vss vref cal trim5 trim4 trim3 trim2 trim1 trim0 cmp por_n lv_en vref_lv
 
 * logic output drivers
 Xbcal cal vss vss vdd vdd cal_a sky130_fd_sc_hd__buf_1
@@ -16,4 +16,5 @@ Xamp vdd vss va vb vref ibias_tail ibias_out idac cal_a trim5_a trim4_a trim3_a 
 + trim1_a trim0_a cmp bgr_opamp
 Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref bgr_bias
 Xstart vdd vss vref kick por_n bgr_startup
+Xlv vdd vss vref kick lv_en vref_lv bgr_lvout
 .ends bgr_top

@@ -286,7 +286,7 @@ def opamp_rows():
     # output sink, replica, cal switches, comparator
     sinks = Row("n", "vss")
     mos(sinks, 2, 4, ["vss", "out"] * 7 + ["vss"], ["ibias_out"] * 14)
-    mos(sinks, 2, 4, ["vss", "replica"] * 2, ["ibias_out"] * 3)
+    mos(sinks, 2, 4, ["vss", "replica"] * 2 + ["vss"], ["ibias_out"] * 4)
     mos(sinks, 1, 0.15, ["replica", "out"], ["cal"])
     mos(sinks, 2, 0.15, ["out1", "ccsw"], ["cal_n"])
     mos(sinks, 2, 0.15, ["ccsw", "diode"], ["cal"])
