@@ -13,7 +13,7 @@ from bench import measure  # noqa: E402
 WAVES = ["vref_lv", "vref", "phi", "ilv", "lv_en"]
 
 # schedule of bench/lvout.sp
-OFF_WINDOW = (15e-6, 20e-6)
+OFF_WINDOW = (14e-6, 19e-6)
 ENABLE_CHECK = 30e-6
 UNLOADED_WINDOW = (65e-6, 70e-6)
 LOADED_WINDOW = (75e-6, 80e-6)
@@ -26,8 +26,12 @@ def falling_edges(time, signal, low, high):
 
 
 def connection_ends(time, phi, vdd):
-    """Times at which each sampling connection starts to open: phi falling through 0.9 vdd."""
-    return falling_edges(time, phi, 0.1 * vdd, 0.9 * vdd)
+    """Times at which phi falls through half the supply, where the sampling switch is off."""
+    time = measure.finite(time, "time")
+    phi = measure.finite(phi, "phi")
+    level = vdd / 2
+    index = np.nonzero((phi[:-1] >= level) & (phi[1:] < level))[0]
+    return [float(np.interp(level, [phi[i + 1], phi[i]], [time[i + 1], time[i]])) for i in index]
 
 
 def lvout_figures(data, vdd):

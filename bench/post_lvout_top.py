@@ -13,6 +13,7 @@ from bench.post_lvout import RATIO, falling_edges  # noqa: E402
 
 WAVES = ["vref", "vref_lv", "lv_en", "done", "isup"]
 QUIET = 10e-6
+GUARD = 0.1e-6
 GLITCH_WINDOW = 20e-6
 RECOVERY = 10e-6
 ENABLE_CHECK = 30e-6
@@ -21,8 +22,9 @@ ON_WINDOW = (50e-6, 75e-6)
 
 def glitch(time, vref, edge):
     """Peak VREF excursion from its level in the 10 us before an edge, and the largest
-    excursion left from 10 us to 20 us after it, both in mV."""
-    before = measure.window_mean(time, vref, edge - QUIET, edge)
+    excursion left from 10 us to 20 us after it, both in mV. The level is taken up to 0.1 us
+    before the edge is detected, so that the edge itself is not in it."""
+    before = measure.window_mean(time, vref, edge - QUIET, edge - GUARD)
     after = (time >= edge) & (time <= edge + GLITCH_WINDOW)
     late = (time >= edge + RECOVERY) & (time <= edge + GLITCH_WINDOW)
     if not after.any() or not late.any():
@@ -57,7 +59,7 @@ def top_figures(data, vdd):
         "vref_lv_v": vref_lv,
         "ratio_error_pct": (vref_lv / (RATIO * vref_on) - 1) * 100,
         "enable_error_pct": abs(at_check - vref_lv) / vref_lv * 100,
-        "idd_off_ua": -measure.window_mean(time, data["isup"], rise - QUIET, rise) * 1e6,
+        "idd_off_ua": -measure.window_mean(time, data["isup"], rise - QUIET, rise - GUARD) * 1e6,
         "idd_on_ua": -measure.window_mean(time, data["isup"], on_start, on_stop) * 1e6,
         "vref_shift_mv": (vref_on - vref_off) * 1e3,
         "rise_glitch_mv": rise_peak,
