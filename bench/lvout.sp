@@ -39,8 +39,8 @@ Xsamp samp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-save v(vref_lv) v(vref) v(phi) i(vlv) v(lv_en)
+save v(vref_lv) v(vref) v(phi) i(vlv) v(lv_en) v(xdut.tap)
 tran 10n 180u 0 10n
-wrdata lvout.dat v(vref_lv) v(vref) v(phi) i(vlv) v(lv_en)
+wrdata lvout.dat v(vref_lv) v(vref) v(phi) i(vlv) v(lv_en) v(xdut.tap)
 .endc
 .end

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure  # noqa: E402
 
-WAVES = ["vref_lv", "vref", "phi", "ilv", "lv_en"]
+WAVES = ["vref_lv", "vref", "phi", "ilv", "lv_en", "tap"]
 
 # schedule of bench/lvout.sp
 OFF_WINDOW = (14e-6, 19e-6)
@@ -42,6 +42,7 @@ def lvout_figures(data, vdd):
         raise measure.MeasureError(f"lv_en rose {len(enable)} times")
     unloaded = measure.window_mean(time, vref_lv, *UNLOADED_WINDOW)
     vref = measure.window_mean(time, data["vref"], *UNLOADED_WINDOW)
+    tap = measure.window_mean(time, data["tap"], *UNLOADED_WINDOW)
     if not 0.5 < unloaded < 1.2:
         raise measure.MeasureError(f"vref_lv at {unloaded:.4g} V is no buffered level")
     at_check = float(np.interp(enable[0] + ENABLE_CHECK, time, vref_lv))
@@ -55,6 +56,8 @@ def lvout_figures(data, vdd):
     return {
         "vref_lv_v": unloaded,
         "ratio_error_pct": (unloaded / (RATIO * vref) - 1) * 100,
+        "divider_error_pct": (tap / (RATIO * vref) - 1) * 100,
+        "buffer_offset_mv": (unloaded - tap) * 1e3,
         "enable_error_pct": abs(at_check - unloaded) / unloaded * 100,
         "dc_load_error_pct": (measure.window_mean(time, vref_lv, *LOADED_WINDOW) - unloaded)
         / unloaded * 100,

@@ -10,6 +10,7 @@ from bench.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
 LEVEL = 0.823
+TAP = 0.8226
 VREF = 1.2345
 
 
@@ -40,7 +41,7 @@ def block_run(end_errors=None, connections=10):
     phi = np.convolve(phi, np.ones(3) / 3, mode="same")
     current = np.where(time < 20e-6, 1e-10, np.where(time < 70e-6, 5.5e-6, 7.5e-6))
     return {"scale": time, "vref_lv": vref_lv, "vref": np.full_like(time, VREF), "phi": phi,
-            "ilv": current, "lv_en": lv_en}
+            "ilv": current, "lv_en": lv_en, "tap": np.full_like(time, TAP)}
 
 
 def test_block_known_answer():
@@ -49,6 +50,9 @@ def test_block_known_answer():
     assert figures["ratio_error_pct"] == pytest.approx((LEVEL / (VREF * 2 / 3) - 1) * 100,
                                                        abs=1e-4)
     assert figures["connections"] == 10
+    assert figures["buffer_offset_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["divider_error_pct"] == pytest.approx((TAP / (VREF * 2 / 3) - 1) * 100,
+                                                         abs=1e-4)
     # judged after the third connection, at the end of each
     assert figures["sample_error_pct"] == pytest.approx(0.2e-3 / LEVEL * 100, rel=0.02)
     assert figures["first_sample_error_pct"] == pytest.approx(2e-3 / LEVEL * 100, rel=0.02)
