@@ -17,9 +17,10 @@ Xtail tail_d tail_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 Xout out_d out_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdac dac_d dac_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* core on the hold source alone, 2 pF MIM on vref
+* core and the lvout divider on the hold source, 2 pF MIM on vref
 Vhold hold vref 0
 Xcore vref va vb 0 bgr_core
+Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * steady-supply copy for the operating point, hold source into the core
@@ -31,6 +32,7 @@ Xtail2 tail2_d tail2_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 Xout2 out2 out2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdac2 dac2 dac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcore2 hold2 va2 vb2 0 bgr_core
+Xlv2 vdd2 0 hold2 kick2 0 vref_lv2 bgr_lvout
 .nodeset v(xdut2.ng)=0 v(kick2)={vdd} v(xdut2.ns)=0 v(hold2)=0
 
 * steady-supply copy with the hold source into 1.29 V, its worst headroom

@@ -8,6 +8,7 @@ Vstart vdd vdd_start 0
 Xstart vdd_start 0 vref kick por_n bgr_startup
 Xbias vdd 0 kick cal tail out dac vref bgr_bias
 Xcore vref va vb 0 bgr_core
+Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
