@@ -60,8 +60,8 @@ XBN pbias nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBA pa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBB pb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* The mirror then carries a quarter of the pair's current, so its VSG is low enough for the
-* cascodes at 1.71 V and 0 C, and its output conductance falls by four. The bleed has its own
+* The mirror then carries about a third of the pair's current, so its VSG is low enough for
+* the cascodes at 1.71 V and 0 C, and its output conductance is a third as large. The bleed has its own
 * gate line because devices on kick that switch with lv_en disturb every bias current of the
 * IP through it (8.7 mV on VREF at tt when the bleed was switched on kick).
 
@@ -102,5 +102,5 @@ XCR9 vref_lv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * off state, follower gate and output held low
 XPG og lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD vref_lv lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak, so the output falls over a few microseconds and pulls less on the pair's gates
+* weak, to slow the output's fall, which pulls on the pair's gates
 .ends bgr_lvout
