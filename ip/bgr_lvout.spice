@@ -61,9 +61,9 @@ XBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58
 XBA pa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBB pb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The mirror then carries about a third of the pair's current, so its VSG is low enough for
-* the cascodes at 1.71 V and 0 C, and its output conductance is a third as large. The bleed has its own
-* gate line because devices on kick that switch with lv_en disturb every bias current of the
-* IP through it (8.7 mV on VREF at tt when the bleed was switched on kick).
+* the cascodes at 1.71 V and 0 C, and its output conductance is a third as large. The bleed
+* has its own gate line because devices on kick that switch with lv_en disturb every bias
+* current of the IP through it (8.7 mV on VREF at tt when the bleed was switched on kick).
 
 * mirror, each side a self-cascode of two pfets
 XLD sd dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
