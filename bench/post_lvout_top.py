@@ -9,15 +9,16 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from bench import measure  # noqa: E402
-from bench.post_lvout import RATIO, falling_edges  # noqa: E402
+from bench.post_lvout import RATIO, connection_ends, falling_edges  # noqa: E402
 
-WAVES = ["vref", "vref_lv", "lv_en", "done", "isup"]
+WAVES = ["vref", "vref_lv", "lv_en", "done", "isup", "phi"]
 QUIET = 10e-6
 GUARD = 0.1e-6
 GLITCH_WINDOW = 20e-6
 RECOVERY = 10e-6
 ENABLE_CHECK = 30e-6
-ON_WINDOW = (50e-6, 75e-6)
+ON_WINDOW = (35e-6, 55e-6)
+SETTLED_CONNECTIONS = 1
 
 
 def glitch(time, vref, edge):
@@ -45,6 +46,11 @@ def top_figures(data, vdd):
     rise, fall = rises[0], falls[0]
     if not done[0] + QUIET < rise < fall - ON_WINDOW[1]:
         raise measure.MeasureError("lv_en does not rise after calibration and stay high")
+    ends = [end for end in connection_ends(time, data["phi"], vdd)
+            if rise + ON_WINDOW[1] < end < fall - QUIET]
+    if len(ends) <= SETTLED_CONNECTIONS:
+        raise measure.MeasureError(f"{len(ends)} connections of the sampling capacitor "
+                                   "while the output is on")
 
     on_start, on_stop = rise + ON_WINDOW[0], rise + ON_WINDOW[1]
     vref_lv = measure.window_mean(time, data["vref_lv"], on_start, on_stop)
@@ -52,6 +58,7 @@ def top_figures(data, vdd):
     if not 0.5 < vref_lv < 1.2:
         raise measure.MeasureError(f"vref_lv at {vref_lv:.4g} V is no buffered level")
     at_check = float(np.interp(rise + ENABLE_CHECK, time, data["vref_lv"]))
+    errors = (np.interp(ends, time, data["vref_lv"]) - vref_lv) / vref_lv * 100
     rise_peak, rise_left, vref_off = glitch(time, data["vref"], rise)
     fall_peak, fall_left, _ = glitch(time, data["vref"], fall)
     return {
@@ -59,6 +66,8 @@ def top_figures(data, vdd):
         "vref_lv_v": vref_lv,
         "ratio_error_pct": (vref_lv / (RATIO * vref_on) - 1) * 100,
         "enable_error_pct": abs(at_check - vref_lv) / vref_lv * 100,
+        "sample_error_pct": measure.worst_magnitude(errors[SETTLED_CONNECTIONS:]),
+        "connections": len(ends),
         "idd_off_ua": -measure.window_mean(time, data["isup"], rise - QUIET, rise - GUARD) * 1e6,
         "idd_on_ua": -measure.window_mean(time, data["isup"], on_start, on_stop) * 1e6,
         "vref_shift_mv": (vref_on - vref_off) * 1e3,

@@ -97,29 +97,41 @@ def test_block_bad_runs_fail(tmp_path):
         post_lvout.lvout_figures(data, VDD)
 
 
-def top_run(rise_step=0.5e-3, fall_step=-0.8e-3, fall=True):
-    """Waveforms of bench/lvout_top.sp: done at 100 us, lv_en up at 150 us and down at 230 us,
-    with a VREF step at each edge that decays in 2 us."""
+def top_run(rise_step=0.5e-3, fall_step=-0.8e-3, fall=True, end_errors=(1e-3, 0.2e-3, -0.3e-3,
+                                                                     0.1e-3, 0.2e-3)):
+    """Waveforms of bench/lvout_top.sp: done at 100 us, lv_en up at 120 us and down at 235 us
+    with a VREF step at each edge that decays in 2 us, and connections of the sampling
+    capacitor from 180 us every 10 us, which leave vref_lv end_errors[k] (V) off at their ends."""
     time = np.arange(0, 260e-6, 20e-9)
     done = ramp(time, 100e-6, 0, VDD)
-    lv_en = ramp(time, 150e-6, 0, VDD)
+    lv_en = ramp(time, 120e-6, 0, VDD)
     if fall:
-        lv_en = lv_en - ramp(time, 230e-6, 0, VDD)
+        lv_en = lv_en - ramp(time, 235e-6, 0, VDD)
     vref = np.full_like(time, VREF)
-    for edge, step in ((150e-6, rise_step), (230e-6, fall_step)):
+    for edge, step in ((120e-6, rise_step), (235e-6, fall_step)):
         after = time >= edge
         vref[after] += step * np.exp(-(time[after] - edge) / 2e-6)
-    vref_lv = np.where((time > 150e-6) & (time < 230e-6),
-                       LEVEL * (1 - np.exp(-(time - 150e-6) / 3e-6)), 0)
-    isup = -np.where((time > 150e-6) & (time < 230e-6), 34.5e-6, 27e-6)
+    on = (time > 120e-6) & (time < 235e-6)
+    vref_lv = np.where(on, LEVEL * (1 - np.exp(-(time - 120e-6) / 3e-6)), 0)
+    phi = np.zeros_like(time)
+    for index, error in enumerate(end_errors):
+        start = 180e-6 + index * 10e-6
+        inside = (time >= start) & (time < start + 1e-6)
+        phi[inside] = VDD
+        decay = np.exp(-(time[inside] - start) / 0.1e-6)
+        vref_lv[inside] += -0.07 * decay + error * (1 - decay)
+        after = (time >= start + 1e-6) & (time < start + 10e-6)
+        vref_lv[after] += error * np.exp(-(time[after] - start - 1e-6) / 1e-6)
+    phi = np.convolve(phi, np.ones(3) / 3, mode="same")
+    isup = -np.where(on, 34.5e-6, 27e-6)
     return {"scale": time, "vref": vref, "vref_lv": vref_lv, "lv_en": lv_en, "done": done,
-            "isup": isup}
+            "isup": isup, "phi": phi}
 
 
 def test_top_known_answer():
     figures = post_lvout_top.top_figures(top_run(), VDD)
     assert figures["vref_v"] == pytest.approx(VREF, rel=1e-5)
-    assert figures["vref_lv_v"] == pytest.approx(LEVEL, rel=1e-6)
+    assert figures["vref_lv_v"] == pytest.approx(LEVEL, rel=1e-5)
     assert figures["idd_on_ua"] == pytest.approx(34.5, rel=1e-3)
     assert figures["idd_off_ua"] == pytest.approx(27.0, rel=1e-3)
     assert figures["rise_glitch_mv"] == pytest.approx(0.5, rel=0.02)
@@ -128,13 +140,18 @@ def test_top_known_answer():
     # 10 us after each edge the 2 us decay has left exp(-5) of the step
     assert figures["glitch_left_mv"] == pytest.approx(0.8 * math.exp(-5), rel=0.02)
     assert figures["enable_error_pct"] == pytest.approx(100 * math.exp(-10), rel=0.05)
+    # the first connection is left out, the worst of the others is -0.3 mV
+    assert figures["connections"] == 5
+    assert figures["sample_error_pct"] == pytest.approx(0.3e-3 / LEVEL * 100, rel=0.02)
 
 
-def test_top_worst_glitch_in_either_order():
-    figures = post_lvout_top.top_figures(top_run(-0.9e-3, 0.4e-3), VDD)
+def test_top_worst_in_either_order():
+    figures = post_lvout_top.top_figures(
+        top_run(-0.9e-3, 0.4e-3, end_errors=(1e-3, 0.1e-3, 0.4e-3, -0.2e-3, 0.1e-3)), VDD)
     assert figures["glitch_mv"] == pytest.approx(0.9, rel=0.02)
     assert figures["rise_glitch_mv"] == pytest.approx(0.9, rel=0.02)
     assert figures["fall_glitch_mv"] == pytest.approx(0.4, rel=0.02)
+    assert figures["sample_error_pct"] == pytest.approx(0.4e-3 / LEVEL * 100, rel=0.02)
 
 
 def test_top_bad_runs_fail():
@@ -144,6 +161,8 @@ def test_top_bad_runs_fail():
     data["done"][:] = 0
     with pytest.raises(MeasureError, match="done"):
         post_lvout_top.top_figures(data, VDD)
+    with pytest.raises(MeasureError, match="connections"):
+        post_lvout_top.top_figures(top_run(end_errors=(1e-3,)), VDD)
 
 
 # loop bench
