@@ -7,7 +7,7 @@ Rsup vsrc vdd 10
 * cal high through the ramp, low from 60 us
 Vcal calsrc 0 pwl(0 0 10u {vdd} 60u {vdd} 60.02u 0)
 Rcal calsrc cal 1k
-Xdut vdd 0 kick cal tail out dac hold bgr_bias
+Xdut vdd 0 kick cal tail out dac hold flat_ok bgr_bias
 
 * op-amp bias diodes as drawn there, each behind a current probe
 Vtail tail tail_d 0
@@ -25,7 +25,7 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * steady-supply copy for the operating point, hold source into the core
 Vsup2 vdd2 0 {vdd}
 Rcal2 vdd2 cal2 1k
-Xdut2 vdd2 0 kick2 cal2 tail2 out2 dac2 hold2 bgr_bias
+Xdut2 vdd2 0 kick2 cal2 tail2 out2 dac2 hold2 flat_ok2 bgr_bias
 Vtail2 tail2 tail2_d 0
 Xtail2 tail2_d tail2_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xout2 out2 out2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,7 +36,7 @@ Xcore2 hold2 va2 vb2 0 bgr_core
 * steady-supply copy with the hold source into 1.29 V, its worst headroom
 Vsup3 vdd3 0 {vdd}
 Rcal3 vdd3 cal3 1k
-Xdut3 vdd3 0 kick3 cal3 0 0 0 hold3 bgr_bias
+Xdut3 vdd3 0 kick3 cal3 0 0 0 hold3 flat_ok3 bgr_bias
 Vhold3 hold3 0 1.29
 
 .control

@@ -20,8 +20,8 @@ Vcal cloop 0 0
 Rcal cloop cal 1k
 
 * op-amp closed around the core, with its own bias and start-up
-Xbias vdd 0 kick cal ibias_tail ibias_out idac vref bgr_bias
-Xstart vdd 0 vref kick por_n bgr_startup
+Xbias vdd 0 kick cal ibias_tail ibias_out idac vref flat_ok bgr_bias
+Xstart vdd 0 vref kick por_n flat_ok bgr_startup
 Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
 + bgr_opamp
 Xcore vref va vb 0 bgr_core

@@ -48,8 +48,8 @@ def loop_lines(setup, code, state, cextra):
         "Xcore vref va vb 0 bgr_core",
         "Xamp vdd 0 va vb amp_out ibias_tail ibias_out idac cal_a trim5_a trim4_a trim3_a"
         " trim2_a trim1_a trim0_a cmp bgr_opamp",
-        "Xbias vdd 0 kick cal_a ibias_tail ibias_out idac vref bgr_bias",
-        "Xstart vdd 0 vref kick por_n bgr_startup",
+        "Xbias vdd 0 kick cal_a ibias_tail ibias_out idac vref flat_ok bgr_bias",
+        "Xstart vdd 0 vref kick por_n flat_ok bgr_startup",
         f"Xload vref 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_MIM}",
         f"Cextra vref 0 {cextra:g}",
         "",

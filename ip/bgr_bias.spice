@@ -1,5 +1,5 @@
-* bgr_bias: weak-inversion beta multiplier, pfet mirror outputs and the vref hold source
-.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold
+* bgr_bias: weak-inversion beta multiplier, flat trim reference, pfet mirror outputs and the vref hold source
+.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold flat_ok
 
 * beta multiplier, K = 8, kick is the pfet gate line
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -24,7 +24,6 @@ XMSU kick kick ng vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * mirror outputs, pfet unit w=1 l=8
 XMT ibias_tail kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD idac kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The unit is in strong inversion (VSG 1.2 V against a threshold of 0.97 V at tt, gm/ID 7.5).
 * L = 8 keeps the output resistance high, so the hold source gives only 0.1 % less into 1.29 V
 * than into VREF (bias bench, tt). The small gate area keeps kick fast at start-up.
@@ -36,6 +35,62 @@ XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
+
+* flat current, delta-VBE/R plus VBE/R, amplifier holds fa = fb
+* Each branch carries 0.5 uA, about 0.29 uA in its pnp and 0.21 uA in its VBE resistor. The
+* PTAT part comes from the pnp pair, because the multiplier's follows n and tilts with the corner.
+XMFA0 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA1 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit w=4 l=4 at 0.25 uA, wide enough that fg stays above the amplifier's low limit at ss_cold
+
+* branch A, one pnp and the VBE resistor
+XQFA vss vss fa sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRFA0 fa ra1 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFA2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFA3 ra3 vss vss sky130_fd_pr__res_high_po w=0.35 l=740
+
+* branch B, delta-VBE resistor to eight pnp units, and the VBE resistor
+XRFP fb fe vss sky130_fd_pr__res_high_po w=0.35 l=194
+XQFB0 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB1 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB2 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB3 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB4 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB5 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB6 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB7 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRFB0 fb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFB1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFB2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=740
+
+* amplifier, nfet pair because its inputs sit at VBE, 0.49 to 0.7 V
+* fb drives the diode side, so a rise of fb raises fg and turns the branches down.
+XMFN1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt in weak inversion, about 0.4 V of VGS at ss_cold, which leaves the tail 0.2 V
+XMFP1 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half a branch unit at half its current, so fd sits where fg must
+XMFT ft ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one XM1 unit, 0.25 uA
+XCFC fg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* flat start-up, fg pulled down while fa is low
+XMFU fu kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFV fu fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS fg fu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* flat outputs, trim DAC reference and the watched copy
+XMFD idac fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFW fw fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFR1 fw ng fr vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
+Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 
 * wire estimate, mirror gate line and the output lines to the op-amp
 Cwk kick vss 10f

@@ -1,5 +1,5 @@
 * bgr_startup: vref Schmitt detector, supply detector, core injection, bias kick and filtered reset
-.subckt bgr_startup vdd vss vref kick por_n
+.subckt bgr_startup vdd vss vref kick por_n flat_ok
 
 * vref detector, sense high while engaged
 XMP1 sense vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,8 +77,8 @@ XCFB tap supply_low sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * inverter's Miller kick on vsense made supply_ok chatter at the trip, because the divider takes
 * about 0.4 us to carry the hysteresis to tap.
 
-* release needs vref and the supply
-Xhold engage_n supply_ok vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
+* release needs vref, the supply and the flat current
+Xhold engage_n supply_ok flat_ok vss vss vdd vdd hold sky130_fd_sc_hd__nand3_1
 
 * reset filter, 1.5 us to assert, 1 to 2 us to release, lower pull-downs always on
 XMFP filt hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -14,6 +14,6 @@ Xbt0 trim0 vss vss vdd vdd trim0_a sky130_fd_sc_hd__buf_1
 Xcore vref va vb vss bgr_core
 Xamp vdd vss va vb vref ibias_tail ibias_out idac cal_a trim5_a trim4_a trim3_a trim2_a
 + trim1_a trim0_a cmp bgr_opamp
-Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref bgr_bias
-Xstart vdd vss vref kick por_n bgr_startup
+Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref flat_ok bgr_bias
+Xstart vdd vss vref kick por_n flat_ok bgr_startup
 .ends bgr_top
