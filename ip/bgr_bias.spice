@@ -69,11 +69,11 @@ XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=740
 
 * amplifier, nfet pair because its inputs sit at VBE, 0.49 to 0.7 V
 * fb drives the diode side, so a rise of fb raises fg and turns the branches down.
-XMFN1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFN2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFI1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFI2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lvt in weak inversion, about 0.4 V of VGS at ss_cold, which leaves the tail 0.2 V
-XMFP1 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFL1 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFL2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half a branch unit at half its current, so fd sits where fg must
 XMFT ft ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one XM1 unit, 0.25 uA

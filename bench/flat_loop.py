@@ -1,0 +1,110 @@
+"""Flat-current loop gain: double injection between the amplifier's output and the gate line fg."""
+
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import calib, loop, measure  # noqa: E402
+
+# The break sits in a run-time copy of bgr_bias with one more pair of ports: every device whose
+# drain is on fg (the amplifier's output pair and the start-up pull-down) moves to fg_drive,
+# and the gates and the capacitor stay on fg. Devices are found by their nets, because the
+# netlist renames them.
+DRAIN_FG = re.compile(r"^(\S+)\s+fg\s+(\S+)\s+(\S+\s+\S+\s+sky130\S*fet\S*.*)$", re.IGNORECASE)
+
+# A live loop gives about 0.25 uA into the DAC's diode at every corner.
+LIVE_UA = 0.1
+
+
+def broken_bias(netlist_text):
+    """bgr_bias as bgr_bias_break, the drains on fg moved to fg_drive, both sides on ports."""
+    found = re.search(r"^\.subckt\s+bgr_bias\s+(.*?)$(.*?)^\.ends\b.*?$", netlist_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise measure.MeasureError("no .subckt bgr_bias in the netlist")
+    body = found.group(2).splitlines()
+    gates = []
+    for index, line in enumerate(body):
+        device = DRAIN_FG.match(line.strip())
+        if device:
+            gates.append(device.group(2).lower())
+            body[index] = f"{device.group(1)} fg_drive {device.group(2)} {device.group(3)}"
+    if gates.count("fa") != 1 or gates.count("fd") != 1:
+        raise measure.MeasureError(
+            f"drains on fg in bgr_bias have gates {gates}: no amplifier output pair to break")
+    return "\n".join([f".subckt bgr_bias_break {found.group(1).strip()} fg_drive fg"] + body
+                     + [".ends bgr_bias_break"])
+
+
+def loop_lines(setup, copy):
+    vdd = setup["vdd"]
+    return [
+        "flat-current loop gain, double injection",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {copy}",
+        f"Vsup vdd 0 {vdd}",
+        "Xbias vdd 0 kick 0 tail out dac 0 flat_ok fg_drive fg bgr_bias_break",
+        "Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Vdac dac dac_d 0",
+        "Xdac dac_d dac_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58"
+        " ps=4.58",
+        "",
+        "* loop break: series source for the voltage injection, shunt source for the current",
+        "Vinj fg fg_drive dc 0 ac 1",
+        "Iinj 0 fg dc 0 ac 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let idac_op_ua = i(vdac)*1e6",
+        "let fa_op_v = v(xbias.fa)",
+        "let fg_op_v = v(fg)",
+        'echo "idac_op_ua = $&idac_op_ua"',
+        'echo "fa_op_v = $&fa_op_v"',
+        'echo "fg_op_v = $&fg_op_v"',
+        "ac dec 40 1 1g",
+        "wrdata loop_voltage.dat v(fg_drive) v(fg)",
+        "alter vinj acmag=0",
+        "alter iinj acmag=1",
+        "ac dec 40 1 1g",
+        "wrdata loop_current.dat i(vinj)",
+        ".endc",
+        ".end",
+    ]
+
+
+def main():
+    setup = calib.environment()
+    folder = setup["folder"]
+    try:
+        text = pathlib.Path(setup["netlist"]).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"netlist: {error}") from error
+    copy = folder / "bgr_bias_break.spice"
+    copy.write_text("* bgr_bias with its flat loop broken at fg, written by bench/flat_loop.py\n"
+                    + broken_bias(text) + "\n")
+    log = calib.run_ngspice(folder, "flat_loop", loop_lines(setup, copy))
+    point = measure.read_figures(log, ["idac_op_ua", "fa_op_v", "fg_op_v"])
+    if not point["idac_op_ua"] > LIVE_UA:
+        raise measure.MeasureError(
+            f"flat current {point['idac_op_ua']:.3g} uA at the operating point: dead loop")
+    freq, gain, _ = loop.loop_gain(folder)
+    figures = measure.loop_figures(freq, gain)
+    print(f"flat_pm_deg = {figures['pm_deg']:.4g}")
+    print(f"flat_crossover_khz = {figures['crossover_hz'] / 1e3:.4g}")
+    print(f"flat_loop_gain_dc_db = {figures['dc_gain_db']:.4g}")
+    print(f"flat_idac_op_ua = {point['idac_op_ua']:.4g}")
+    print(f"flat_fa_op_v = {point['fa_op_v']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"flat_loop: {error}")
