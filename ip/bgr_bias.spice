@@ -45,12 +45,12 @@ XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unit w=4 l=4 at 0.25 uA, wide enough that fg stays above the amplifier's low limit at ss_cold
 
-* branch A, one pnp and the VBE resistor
+* branch A, one pnp and the VBE resistor, 10 % above branch B's
 XQFA vss vss fa sky130_fd_pr__pnp_05v5_W3p40L3p40
-XRFA0 fa ra1 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFA2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFA3 ra3 vss vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFA0 fa ra1 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRFA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRFA2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRFA3 ra3 vss vss sky130_fd_pr__res_high_po w=0.35 l=849
 
 * branch B, delta-VBE resistor to eight pnp units, and the VBE resistor
 XRFP fb fe vss sky130_fd_pr__res_high_po w=0.35 l=194
@@ -62,10 +62,10 @@ XQFB4 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB5 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB6 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB7 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
-XRFB0 fb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFB1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFB2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=740
-XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=740
+XRFB0 fb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=772
+XRFB1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=772
+XRFB2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=772
+XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=772
 
 * amplifier, nfet pair because its inputs sit at VBE, 0.49 to 0.7 V
 * fb drives the diode side, so a rise of fb raises fg and turns the branches down.
