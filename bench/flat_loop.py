@@ -5,6 +5,8 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -18,6 +20,12 @@ DRAIN_FG = re.compile(r"^(\S+)\s+fg\s+(\S+)\s+(\S+\s+\S+\s+sky130\S*fet\S*.*)$",
 
 # A live loop gives about 0.25 uA into the DAC's diode at every corner.
 LIVE_UA = 0.1
+
+# Open-loop sweep of the gate line: below the operating current and above the fa at which the
+# start-up lets go, fa - fb must stay clearly positive, or the amplifier's own offset could
+# hold the loop there with both pnps off.
+SWEEP_TEMPS = (0, 27, 85)
+START_UP_RELEASE_V = 0.3
 
 
 def broken_bias(netlist_text):
@@ -79,6 +87,57 @@ def loop_lines(setup, copy):
     ]
 
 
+def open_lines(setup, copy):
+    """Gate line driven from a source, the amplifier's output on a resistor to ground."""
+    vdd = setup["vdd"]
+    lines = [
+        "flat-current network against its gate line, amplifier out of the loop",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {copy}",
+        f"Vsup vdd 0 {vdd}",
+        "Xbias vdd 0 kick 0 tail out dac 0 flat_ok fg_drive fg bgr_bias_break",
+        "Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xdac dac dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"Vfg fg 0 {vdd}",
+        "Rdrive fg_drive 0 1G",
+        ".control",
+        "set num_threads=1",
+    ]
+    for temp in SWEEP_TEMPS:
+        lines += [
+            f"option temp={temp}",
+            f"dc vfg {vdd - 1.3:.3f} {vdd:.3f} 0.002",
+            f"wrdata flat_open_{temp}.dat v(xbias.fa) v(xbias.fb)",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def unbalance_margin(fg, fa, fb):
+    """Least fa - fb below the operating current while fa is above the start-up's release.
+
+    The operating point is the balance with the most current, where fa - fb turns from
+    negative to positive as the gate line rises.
+    """
+    fg = measure.finite(fg, "gate line")
+    fa = measure.finite(fa, "fa")
+    fb = measure.finite(fb, "fb")
+    if not fg.shape == fa.shape == fb.shape or fg.size < 3:
+        raise measure.MeasureError("open-loop sweep needs matched points")
+    order = np.argsort(fg)
+    fg, difference, fa = fg[order], (fa - fb)[order], fa[order]
+    turns = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
+    if turns.size == 0:
+        raise measure.MeasureError("fa - fb never turns positive: no operating point in the sweep")
+    below = np.arange(fg.size) > turns[0] + 1
+    region = below & (fa >= START_UP_RELEASE_V)
+    if not region.any():
+        raise measure.MeasureError("no point between the operating point and the start-up's release")
+    return float(difference[region].min())
+
+
 def main():
     setup = calib.environment()
     folder = setup["folder"]
@@ -101,6 +160,13 @@ def main():
     print(f"flat_loop_gain_dc_db = {figures['dc_gain_db']:.4g}")
     print(f"flat_idac_op_ua = {point['idac_op_ua']:.4g}")
     print(f"flat_fa_op_v = {point['fa_op_v']:.4g}")
+
+    calib.run_ngspice(folder, "flat_open", open_lines(setup, copy))
+    margins = []
+    for temp in SWEEP_TEMPS:
+        sweep = measure.read_wrdata(folder / f"flat_open_{temp}.dat", ["fa", "fb"])
+        margins.append(unbalance_margin(sweep["scale"], sweep["fa"], sweep["fb"]))
+    print(f"flat_unbalance_min_mv = {min(margins) * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -37,8 +37,8 @@ XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
 
 * flat current, delta-VBE/R plus VBE/R, amplifier holds fa = fb
-* Each branch carries 0.5 uA, about 0.29 uA in its pnp and 0.21 uA in its VBE resistor. The
-* PTAT part comes from the pnp pair, because the multiplier's follows n and tilts with the corner.
+* Each branch carries 0.5 uA, about 0.3 uA in its pnp and 0.2 uA in its VBE resistor. We take
+* the PTAT part from the pnp pair, because the multiplier's follows n and tilts with the corner.
 XMFA0 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFA1 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,6 +46,9 @@ XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 * unit w=4 l=4 at 0.25 uA, wide enough that fg stays above the amplifier's low limit at ss_cold
 
 * branch A, one pnp and the VBE resistor, 10 % above branch B's
+* With both pnps off the two branches are equal resistors, and any current balanced the
+* amplifier (an operating point at fa = 0.42 V, 50 C, on one calib draw). The longer resistor
+* puts fa about 10 % above fb there, so the amplifier always turns the current up.
 XQFA vss vss fa sky130_fd_pr__pnp_05v5_W3p40L3p40
 XRFA0 fa ra1 vss sky130_fd_pr__res_high_po w=0.35 l=849
 XRFA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=849
@@ -54,6 +57,7 @@ XRFA3 ra3 vss vss sky130_fd_pr__res_high_po w=0.35 l=849
 
 * branch B, delta-VBE resistor to eight pnp units, and the VBE resistor
 XRFP fb fe vss sky130_fd_pr__res_high_po w=0.35 l=194
+* length set for the least drift over 0 to 85 C (flat bench, tt)
 XQFB0 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB1 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB2 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -78,10 +82,13 @@ XMFL2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 XMFT ft ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one XM1 unit, 0.25 uA
 XCFC fg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* about 0.2 pF to the supply the pfets hang from, crossover near 0.9 MHz and 60 degrees
 
 * flat start-up, fg pulled down while fa is low
 XMFU fu kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half a multiplier unit, so nothing pulls until kick has started the multiplier
 XMFV fu fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, holds fu at a few mV once fa passes about 0.3 V, under the 0.49 V of ff_hot at 85 C
 XMFS fg fu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * flat outputs, trim DAC reference and the watched copy
@@ -89,6 +96,8 @@ XMFD idac fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 XMFW fw fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFR1 fw ng fr vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Two XM1 units in series sink about 0.12 uA, half the live copy, so flat_ok rises once the
+* flat current passes half its value and stays low while the loop is dead.
 Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
 Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 

@@ -83,3 +83,36 @@ def test_break_without_the_output_pair_fails():
         flat_loop.broken_bias((CASES / "flat_bias_no_pair.spice").read_text())
     with pytest.raises(MeasureError, match="no .subckt bgr_bias"):
         flat_loop.broken_bias("* empty netlist\n")
+
+
+def open_sweep(false_balance=False):
+    # fa - fb falls through zero at fg = 0.73 V (the operating point) and is positive above,
+    # 10 % of fa where the pnps are off; a false balance puts a zero near fa = 0.42 V
+    fg = np.linspace(0.5, 1.8, 651)
+    fa = np.clip(0.65 - 1.5 * (fg - 0.73), 0.0, 0.8)
+    difference = np.where(fg < 0.73, (fg - 0.73) * 2, 0.1 * fa)
+    if false_balance:
+        difference = np.where(np.abs(fa - 0.42) < 0.01, -1e-4, difference)
+    return fg, fa, fa - difference
+
+
+def test_unbalance_margin_known_answer():
+    fg, fa, fb = open_sweep()
+    # the least 10 % of fa with fa at or above 0.3 V is 30 mV
+    assert flat_loop.unbalance_margin(fg, fa, fb) == pytest.approx(0.030, abs=1e-3)
+    # the sweep given in falling order reads the same
+    assert flat_loop.unbalance_margin(fg[::-1], fa[::-1], fb[::-1]) == pytest.approx(
+        0.030, abs=1e-3)
+
+
+def test_unbalance_margin_sees_a_false_balance():
+    fg, fa, fb = open_sweep(false_balance=True)
+    assert flat_loop.unbalance_margin(fg, fa, fb) == pytest.approx(-1e-4)
+
+
+def test_unbalance_margin_without_operating_point_fails():
+    fg, fa, fb = open_sweep()
+    with pytest.raises(MeasureError, match="no operating point"):
+        flat_loop.unbalance_margin(fg, fa, fa + 0.01)
+    with pytest.raises(MeasureError):
+        flat_loop.unbalance_margin(fg[:2], fa[:2], fb[:2])
