@@ -21,11 +21,12 @@ DRAIN_FG = re.compile(r"^(\S+)\s+fg\s+(\S+)\s+(\S+\s+\S+\s+sky130\S*fet\S*.*)$",
 # A live loop gives about 0.25 uA into the DAC's diode at every corner.
 LIVE_UA = 0.1
 
-# Open-loop sweep of the gate line: below the operating current and above the fa at which the
-# start-up lets go, fa - fb must stay clearly positive, or the amplifier's own offset could
-# hold the loop there with both pnps off.
+# Open-loop sweep of the gate line: from the fa at which the start-up lets go to 30 mV under
+# the operating point's, fa - fb must stay clearly positive, or the amplifier's own offset
+# could hold the loop there with both pnps off. Nearer the operating point it falls to zero.
 SWEEP_TEMPS = (0, 27, 85)
 START_UP_RELEASE_V = 0.3
+OPERATING_GAP_V = 0.03
 
 
 def broken_bias(netlist_text):
@@ -116,7 +117,7 @@ def open_lines(setup, copy):
 
 
 def unbalance_margin(fg, fa, fb):
-    """Least fa - fb below the operating current while fa is above the start-up's release.
+    """Least fa - fb with fa between the start-up's release and 30 mV under the operating point.
 
     The operating point is the balance with the most current, where fa - fb turns from
     negative to positive as the gate line rises.
@@ -131,8 +132,8 @@ def unbalance_margin(fg, fa, fb):
     turns = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
     if turns.size == 0:
         raise measure.MeasureError("fa - fb never turns positive: no operating point in the sweep")
-    below = np.arange(fg.size) > turns[0] + 1
-    region = below & (fa >= START_UP_RELEASE_V)
+    below = np.arange(fg.size) > turns[0]
+    region = below & (fa >= START_UP_RELEASE_V) & (fa <= fa[turns[0]] - OPERATING_GAP_V)
     if not region.any():
         raise measure.MeasureError("no point between the operating point and the start-up's release")
     return float(difference[region].min())
