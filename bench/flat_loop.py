@@ -21,9 +21,10 @@ DRAIN_FG = re.compile(r"^(\S+)\s+fg\s+(\S+)\s+(\S+\s+\S+\s+sky130\S*fet\S*.*)$",
 # A live loop gives about 0.25 uA into the DAC's diode at every corner.
 LIVE_UA = 0.1
 
-# Open-loop sweep of the gate line: from the fa at which the start-up lets go to 30 mV under
-# the operating point's, fa - fb must stay clearly positive, or the amplifier's own offset
-# could hold the loop there with both pnps off. Nearer the operating point it falls to zero.
+# Open-loop sweep of the gate line: from fa = 0.3 V (the start-up lets go at 0.36 to 0.46 V)
+# to 30 mV under the operating point's fa, fa - fb must stay clearly positive, or the
+# amplifier's own offset could hold the loop there with both pnps off. Nearer the operating
+# point it falls to zero.
 SWEEP_TEMPS = (0, 27, 85)
 START_UP_RELEASE_V = 0.3
 OPERATING_GAP_V = 0.03

@@ -75,7 +75,7 @@ XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=772
 * fb drives the diode side, so a rise of fb raises fg and turns the branches down.
 XMFI1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFI2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt in weak inversion, about 0.4 V of VGS at ss_cold, which leaves the tail 0.2 V
+* lvt in weak inversion, 0.45 V of VGS at ss_cold, which leaves the tail 0.25 V
 XMFL1 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFL2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half a branch unit at half its current, so fd sits where fg must
@@ -88,7 +88,7 @@ XCFC fg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMFU fu kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half a multiplier unit, so nothing pulls until kick has started the multiplier
 XMFV fu fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt, holds fu at a few mV once fa passes about 0.3 V, under the 0.49 V of ff_hot at 85 C
+* lvt, so fu falls once fa passes 0.36 to 0.46 V, under the live 0.53 V of ff_hot at 85 C
 XMFS fg fu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * flat outputs, trim DAC reference and the watched copy
