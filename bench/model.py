@@ -19,6 +19,7 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if pathlib.Path(entry o
 
 from bench import circuit, measure  # noqa: E402
 from model import bgr_model as model  # noqa: E402
+from model import lvout_model  # noqa: E402
 
 # block runs
 BLOCK_TEMPS = (0.0, 27.0, 85.0)
@@ -245,9 +246,13 @@ def opamp_deck(setup, codes, targets, groups):
         f"Vtarget target 0 {targets['vref'][0]:.6f}",
         f"Eservo vb va vref target {SERVO_GAIN}",
         "",
-        "* output load: 2 pF MIM and the core's current",
+        "* output load: 2 pF MIM, the core's current and the low-voltage output, off as in the",
+        "* calib bench, whose divider stays on VREF",
         "Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
         f"Iload vref 0 {targets['current'][0]:.6e}",
+        "Vlv lv_en 0 0",
+        top_instance("bgr_lvout", {}),
+        "Rload vref_lv 0 410k",
         f".nodeset v(vref)={targets['vref'][0]:.6f} v(vb)={targets['va'][0]:.6f}",
         ".control",
         "set num_threads=1",
@@ -276,6 +281,93 @@ def opamp_deck(setup, codes, targets, groups):
                           f'echo "device_point {number} $&device_id $&device_gm"']
     lines += [".endc", ".end"]
     return lines
+
+
+# low-voltage output at the corner
+
+LVOUT = ROOT / "ip" / "bgr_lvout.spice"
+
+# The buffer's offset: the pair, and every device whose current error lands on the pair's
+# drains (the mirror with its self-cascodes and the bleed sources).
+LVOUT_OFFSET_DEVICES = ("XIP", "XIM", "XLD", "XLDC", "XLO", "XLOC", "XBA", "XBB")
+
+
+def divider_units(path=LVOUT):
+    """Segments of the divider above and below the buffer's tap, and the segment's size."""
+    cells = subcircuits(pathlib.Path(path).read_text())
+    body = cells.get("bgr_lvout", {"body": []})["body"]
+    chain = [words for words in body if words[0].upper().startswith("XRD")]
+    names = [words[0] for words in chain]
+    above = [index for index, words in enumerate(chain) if "tap" in words[1:3]]
+    if not chain or len(above) != 2:
+        raise measure.MeasureError(f"{path}: no divider with one tap")
+    _, width, length = device_size(path, names[0])
+    if any(device_size(path, name)[1:] != (width, length) for name in names):
+        raise measure.MeasureError(f"{path}: divider segments differ in size")
+    return above[1], len(chain) - above[1], width, length
+
+
+def lvout_deck(setup, vref):
+    """bgr_lvout on, with bgr_bias for its kick line and VREF from a source at the loop's
+    level. The buffer's devices and the divider at the corner temperature."""
+    vdd = setup["vdd"]
+    lines = [
+        "low-voltage output with bias, lv_en high",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        circuit.TIGHT,
+        f"Vsup vdd 0 {vdd}",
+        "Vcal cal 0 0",
+        top_instance("bgr_bias", {"vref": "hold"}),
+        "Vhold hold 0 0",
+        "Vtail ibias_tail 0 0",
+        "Vout ibias_out 0 0",
+        "Vdac idac 0 0",
+        f"Vref vref 0 {vref:.6f}",
+        f"Vlv lv_en 0 {vdd}",
+        top_instance("bgr_lvout", {}),
+        "Rload vref_lv 0 410k",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let lv_ratio = v(vref_lv) / v(vref)",
+        "let divider_ratio = v(xlv.tap) / v(vref)",
+        "let divider_current = -i(vref)",
+        'echo "lv_ratio = $&lv_ratio"',
+        'echo "divider_ratio = $&divider_ratio"',
+        'echo "divider_current = $&divider_current"',
+    ]
+    for number, name in enumerate(LVOUT_OFFSET_DEVICES):
+        kind, _, _ = device_size(LVOUT, name)
+        lines += [f"let device_gm = @m.xlv.{name.lower()}.msky130_fd_pr__{kind}[gm]",
+                  f'echo "lvout_point {number} $&device_gm"']
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_lvout(text):
+    """Output ratio, divider current and each offset device's gm from the lvout run."""
+    figures = measure.read_figures(text, ["lv_ratio", "divider_ratio", "divider_current"])
+    points = measure.read_points(text, "lvout_point", 2)
+    if [int(number) for number, _ in points] != list(range(len(LVOUT_OFFSET_DEVICES))):
+        raise measure.MeasureError("lvout run: device points missing or out of order")
+    gms = [gm for _, gm in points]
+    if not all(gm > 0 for gm in gms):
+        raise measure.MeasureError(f"lvout run: a device has no gm ({gms})")
+    if not 0.5 < figures["lv_ratio"] < 0.8 or not figures["divider_current"] > 0:
+        raise measure.MeasureError(f"lvout run: ratio {figures['lv_ratio']:g}, divider "
+                                   f"{figures['divider_current']:g} A, buffer or divider dead")
+    return {**figures, "gm": dict(zip(LVOUT_OFFSET_DEVICES, gms))}
+
+
+def lvout_sigmas(lvout, vref):
+    """Relative sigma of the divider's ratio and the buffer's input offset in volts."""
+    above, below, width, length = divider_units()
+    segment = vref / lvout["divider_current"] / (above + below)
+    ratio = lvout_model.divider_ratio_sigma(above, below, width, length, segment)
+    gm_input = (lvout["gm"]["XIP"] + lvout["gm"]["XIM"]) / 2
+    devices = [(*device_size(LVOUT, name), lvout["gm"][name]) for name in LVOUT_OFFSET_DEVICES]
+    return ratio, lvout_model.offset_sigma(devices, gm_input)
 
 
 def read_opamp(text, targets, groups):
@@ -500,7 +592,7 @@ def block_lsb(offsets, codes):
     return lsb
 
 
-def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
+def model_figures(corner_temp, code, sweep, steps, fits, block, noise, lvout):
     """Every figure of the bench. The model's offset, trim step and mid-code offset come from
     the op-amp block run, whose first point is at the corner temperature and the rest at the
     temperatures of the transistors' sweep."""
@@ -533,6 +625,12 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
         sigmas = mismatch_sigmas(devices["groups"], devices, resistance)
         parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, corner["mid"], lsb,
                                        beta_at(blocks, corner_temp), DRAWS, SEED, r2_extra)
+        # low-voltage output: the divider's ratio and the buffer's offset on each part
+        vref_corner = float(np.interp(corner_temp, temps, transistor_vref))
+        ratio_sigma, buffer_sigma = lvout_sigmas(lvout, vref_corner)
+        rng = np.random.default_rng(SEED + 1)
+        vref_lv = (parts["vref"] * lvout["lv_ratio"] * (1 + rng.normal(0, ratio_sigma, DRAWS))
+                   + rng.normal(0, buffer_sigma, DRAWS))
         figures = {
             "error_mv": vref_error_mv(curve["vref"], transistor_vref),
             "vref_3sigma_pct": model.spread_3sigma_pct(parts["vref"]),
@@ -557,6 +655,10 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise):
             "pnp_fit_uv": fit_residual * 1e6,
             "unit_kohm": resistance / 1e3,
             "r2_extra_units": r2_extra,
+            "vref_lv_v": vref_corner * lvout["lv_ratio"],
+            "vref_lv_3sigma_pct": model.spread_3sigma_pct(vref_lv),
+            "lv_divider_sigma_pct": ratio_sigma * 100,
+            "lv_buffer_offset_sigma_mv": buffer_sigma * 1e3,
         }
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
@@ -621,9 +723,13 @@ def main():
     offsets, devices = read_opamp(text, targets, groups)
     devices["groups"] = groups
 
+    # low-voltage output's buffer and divider at the corner
+    text = circuit.run_ngspice(folder, "model_lvout", lvout_deck(setup, values["trimmed_vref"]))
+    lvout = read_lvout(text)
+
     figures, parameters = model_figures(
         corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise, r2_extra),
-        (offsets, devices, codes), (noise["scale"], noise["onoise"]))
+        (offsets, devices, codes), (noise["scale"], noise["onoise"]), lvout)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"error_mv = {figures.pop('error_mv'):.6g}")
     print(f"vref_3sigma_pct = {figures.pop('vref_3sigma_pct'):.6g}")
