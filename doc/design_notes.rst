@@ -246,7 +246,7 @@ IS error grows away from the model's 30 C, and Q1 was a single unit. Four times 
 area alone brought ff_hot to 0.62 %. The core now has sixteen times the area (w=2.85 l=291
 units) and Q1 as two units against sixteen, still 1:8, which halves the variance of the pnp
 term. Q1's lower current density lowers VBE1 by VT ln 2 and steepens it, so R2 carries a short
-segment (l=105, about 0.36 of a unit) that restores the balance of the linear terms. The model
+segment (l=111, about 0.38 of a unit) that restores the balance of the linear terms. The model
 reads the segment's share from its own block run. The quantisation term at ff_hot is left to
 the flat trim reference, which holds the trim step near its tt value.
 

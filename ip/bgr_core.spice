@@ -19,10 +19,11 @@ XR2a6 a6 a7 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a9 a9 a10 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=105
-* The segment makes R2/R1 about 10.36. With Q1 at two units VBE1 sits VT ln2 lower and
-* falls faster, so the PTAT term needs about 0.34 of a unit more to leave no linear tilt
-* over 0 to 85 C in the closed loop (box TC 12.4 ppm/C of pure bow at tt, core alone).
+XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=111
+* The segment makes R2/R1 about 10.38. With Q1 at two units VBE1 sits VT ln2 lower and
+* falls faster, so the PTAT term needs about 0.38 of a unit more to leave no linear tilt
+* over 0 to 85 C in the closed loop with the op-amp's own offset drift (VREF equal at 0
+* and 85 C, box TC 12.4 ppm/C of pure bow at tt, calib bench).
 
 * R2b, ten units and a short segment in series
 XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -35,7 +36,7 @@ XR2b6 b6 b7 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2b7 b7 b8 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2b8 b8 b9 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2b9 b9 b10 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR2bf b10 vb vss sky130_fd_pr__res_high_po w=2.85 l=105
+XR2bf b10 vb vss sky130_fd_pr__res_high_po w=2.85 l=111
 
 * Q1, two units in the middle row of the 6x3 array
 XQ1a vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
