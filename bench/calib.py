@@ -9,9 +9,6 @@ sys.path.insert(0, str(ROOT))
 
 from bench import circuit, measure  # noqa: E402
 
-# the plots in doc/ read the held-code logs under this name
-sweep_points = circuit.sweep_points
-
 
 def sweep_offset_mv(sweep, temp):
     """Signed VA - VB of the held-code sweep at one of its temperatures, in mV."""

@@ -23,6 +23,9 @@ UNTRIMMED_WINDOW = (measure.VREF_WINDOW[0] - 0.19, measure.VREF_WINDOW[1] + 0.19
 # ngspice's transient fallback, which accepted false solutions.
 TIGHT = ".options reltol=1e-6 vntol=1e-9"
 
+# vref_lv against VREF, the low-voltage output's divider tap
+LV_RATIO = 2 / 3
+
 # power-up record
 WAVES = ["vref", "por_n", "done", "cal", "isup", "trim5", "trim4", "trim3", "trim2",
          "trim1", "trim0"]
@@ -233,3 +236,19 @@ def sweep_points(text):
         raise measure.MeasureError(f"TC sweep temperatures {temps} are not {TEMPS}")
     return {"temp": temps, "vref": [point[1] for point in points],
             "vos": [point[2] for point in points]}
+
+
+# loop gain by double injection
+
+def loop_gain(folder):
+    """Return ratio T from the two injections at the same break."""
+    voltage = measure.read_wrdata(folder / "loop_voltage.dat", ["amp_out", "vref"])
+    current = measure.read_wrdata(folder / "loop_current.dat", ["ivinj"])
+    freq = voltage["scale"].real
+    if freq.shape != current["scale"].shape or not (freq == current["scale"].real).all():
+        raise measure.MeasureError("the two injections have different frequency points")
+    # Vinj runs from vref to amp_out, so i(vinj) flows from the load side into the op-amp
+    # and the op-amp's output current towards the load is -i(vinj).
+    tv = -voltage["amp_out"] / voltage["vref"]
+    ti = current["ivinj"] / (1 - current["ivinj"])
+    return freq, measure.double_injection(tv, ti), tv

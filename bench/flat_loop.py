@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import calib, loop, measure  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 
 # The break sits in a run-time copy of bgr_bias with one more pair of ports: every device whose
 # drain is on fg (the amplifier's output pair and the start-up pull-down) moves to fg_drive,
@@ -141,7 +141,7 @@ def unbalance_margin(fg, fa, fb):
 
 
 def main():
-    setup = calib.environment()
+    setup = circuit.environment()
     folder = setup["folder"]
     try:
         text = pathlib.Path(setup["netlist"]).read_text()
@@ -150,12 +150,12 @@ def main():
     copy = folder / "bgr_bias_break.spice"
     copy.write_text("* bgr_bias with its flat loop broken at fg, written by bench/flat_loop.py\n"
                     + broken_bias(text) + "\n")
-    log = calib.run_ngspice(folder, "flat_loop", loop_lines(setup, copy))
+    log = circuit.run_ngspice(folder, "flat_loop", loop_lines(setup, copy))
     point = measure.read_figures(log, ["idac_op_ua", "fa_op_v", "fg_op_v"])
     if not point["idac_op_ua"] > LIVE_UA:
         raise measure.MeasureError(
             f"flat current {point['idac_op_ua']:.3g} uA at the operating point: dead loop")
-    freq, gain, _ = loop.loop_gain(folder)
+    freq, gain, _ = circuit.loop_gain(folder)
     figures = measure.loop_figures(freq, gain)
     print(f"flat_pm_deg = {figures['pm_deg']:.4g}")
     print(f"flat_crossover_khz = {figures['crossover_hz'] / 1e3:.4g}")
@@ -163,7 +163,7 @@ def main():
     print(f"flat_idac_op_ua = {point['idac_op_ua']:.4g}")
     print(f"flat_fa_op_v = {point['fa_op_v']:.4g}")
 
-    calib.run_ngspice(folder, "flat_open", open_lines(setup, copy))
+    circuit.run_ngspice(folder, "flat_open", open_lines(setup, copy))
     margins = []
     for temp in SWEEP_TEMPS:
         sweep = measure.read_wrdata(folder / f"flat_open_{temp}.dat", ["fa", "fb"])

@@ -79,20 +79,6 @@ def loop_lines(setup, code, state, cextra):
     return lines
 
 
-def loop_gain(folder):
-    """Return ratio T from the two injections at the same break."""
-    voltage = measure.read_wrdata(folder / "loop_voltage.dat", ["amp_out", "vref"])
-    current = measure.read_wrdata(folder / "loop_current.dat", ["ivinj"])
-    freq = voltage["scale"].real
-    if freq.shape != current["scale"].shape or not (freq == current["scale"].real).all():
-        raise measure.MeasureError("the two injections have different frequency points")
-    # Vinj runs from vref to amp_out, so i(vinj) flows from the load side into the op-amp
-    # and the op-amp's output current towards the load is -i(vinj).
-    tv = -voltage["amp_out"] / voltage["vref"]
-    ti = current["ivinj"] / (1 - current["ivinj"])
-    return freq, measure.double_injection(tv, ti), tv
-
-
 def main():
     setup = circuit.environment()
     folder = setup["folder"]
@@ -101,7 +87,7 @@ def main():
     text = circuit.run_ngspice(folder, "loop", loop_lines(setup, code, state, cextra))
     point = measure.read_figures(text, ["vref_op", "va_op", "vb_op"])
     measure.check_vref(point["vref_op"])
-    freq, loop, voltage_only = loop_gain(folder)
+    freq, loop, voltage_only = circuit.loop_gain(folder)
     figures = measure.loop_figures(freq, loop)
     figures.update(measure.gain_margin(freq, loop))
     print(f"code = {code}")

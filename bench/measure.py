@@ -301,3 +301,18 @@ def dac_figures(levels):
     dnl = steps / lsb - 1
     return {"lsb": float(lsb), "dnl_worst": worst_magnitude(dnl),
             "worst_code": int(np.argmax(np.abs(dnl)))}
+
+
+# sampled load
+
+def falling_edges(time, signal, low, high):
+    return rising_edges(time, -np.asarray(signal), -high, -low)
+
+
+def connection_ends(time, phi, vdd):
+    """Times at which phi falls through half the supply, where the sampling switch is off."""
+    time = finite(time, "time")
+    phi = finite(phi, "phi")
+    level = vdd / 2
+    index = np.nonzero((phi[:-1] >= level) & (phi[1:] < level))[0]
+    return [float(np.interp(level, [phi[i + 1], phi[i]], [time[i + 1], time[i]])) for i in index]

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 
 WAVES = ["vref_lv", "vref", "phi", "ilv", "lv_en", "tap"]
 
@@ -18,20 +18,6 @@ ENABLE_CHECK = 30e-6
 UNLOADED_WINDOW = (65e-6, 70e-6)
 LOADED_WINDOW = (75e-6, 80e-6)
 SETTLED_CONNECTIONS = 3
-RATIO = 2 / 3
-
-
-def falling_edges(time, signal, low, high):
-    return measure.rising_edges(time, -np.asarray(signal), -high, -low)
-
-
-def connection_ends(time, phi, vdd):
-    """Times at which phi falls through half the supply, where the sampling switch is off."""
-    time = measure.finite(time, "time")
-    phi = measure.finite(phi, "phi")
-    level = vdd / 2
-    index = np.nonzero((phi[:-1] >= level) & (phi[1:] < level))[0]
-    return [float(np.interp(level, [phi[i + 1], phi[i]], [time[i + 1], time[i]])) for i in index]
 
 
 def lvout_figures(data, vdd):
@@ -47,7 +33,7 @@ def lvout_figures(data, vdd):
         raise measure.MeasureError(f"vref_lv at {unloaded:.4g} V is no buffered level")
     at_check = float(np.interp(enable[0] + ENABLE_CHECK, time, vref_lv))
 
-    ends = connection_ends(time, data["phi"], vdd)
+    ends = measure.connection_ends(time, data["phi"], vdd)
     if len(ends) <= SETTLED_CONNECTIONS:
         raise measure.MeasureError(f"{len(ends)} connections of the sampling capacitor")
     at_ends = np.interp(ends, time, vref_lv)
@@ -55,8 +41,8 @@ def lvout_figures(data, vdd):
 
     return {
         "vref_lv_v": unloaded,
-        "ratio_error_pct": (unloaded / (RATIO * vref) - 1) * 100,
-        "divider_error_pct": (tap / (RATIO * vref) - 1) * 100,
+        "ratio_error_pct": (unloaded / (circuit.LV_RATIO * vref) - 1) * 100,
+        "divider_error_pct": (tap / (circuit.LV_RATIO * vref) - 1) * 100,
         "buffer_offset_mv": (unloaded - tap) * 1e3,
         "enable_error_pct": abs(at_check - unloaded) / unloaded * 100,
         "dc_load_error_pct": (measure.window_mean(time, vref_lv, *LOADED_WINDOW) - unloaded)

@@ -8,8 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from bench import measure  # noqa: E402
-from bench.post_lvout import RATIO, connection_ends, falling_edges  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 
 WAVES = ["vref", "vref_lv", "lv_en", "done", "isup", "phi"]
 QUIET = 10e-6
@@ -40,13 +39,13 @@ def top_figures(data, vdd):
     if len(done) != 1:
         raise measure.MeasureError(f"done rose {len(done)} times")
     rises = measure.rising_edges(time, data["lv_en"], 0.3 * vdd, 0.7 * vdd)
-    falls = falling_edges(time, data["lv_en"], 0.3 * vdd, 0.7 * vdd)
+    falls = measure.falling_edges(time, data["lv_en"], 0.3 * vdd, 0.7 * vdd)
     if len(rises) != 1 or len(falls) != 1:
         raise measure.MeasureError(f"lv_en rose {len(rises)} and fell {len(falls)} times")
     rise, fall = rises[0], falls[0]
     if not done[0] + QUIET < rise < fall - ON_WINDOW[1]:
         raise measure.MeasureError("lv_en does not rise after calibration and stay high")
-    ends = [end for end in connection_ends(time, data["phi"], vdd)
+    ends = [end for end in measure.connection_ends(time, data["phi"], vdd)
             if rise + ON_WINDOW[1] < end < fall - QUIET]
     if len(ends) <= SETTLED_CONNECTIONS:
         raise measure.MeasureError(f"{len(ends)} connections of the sampling capacitor "
@@ -64,7 +63,7 @@ def top_figures(data, vdd):
     return {
         "vref_v": vref_off,
         "vref_lv_v": vref_lv,
-        "ratio_error_pct": (vref_lv / (RATIO * vref_on) - 1) * 100,
+        "ratio_error_pct": (vref_lv / (circuit.LV_RATIO * vref_on) - 1) * 100,
         "enable_error_pct": abs(at_check - vref_lv) / vref_lv * 100,
         "sample_error_pct": measure.worst_magnitude(errors[SETTLED_CONNECTIONS:]),
         "connections": len(ends),

@@ -13,8 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import calib, measure  # noqa: E402
-from bench.post_startup import WAVES  # noqa: E402
+from bench import circuit, measure  # noqa: E402
 
 RUNS = ROOT / "build/signoff/bandgap/spec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -23,7 +22,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 def vref_against_temperature(axes):
     for corner in CORNERS:
         text = (RUNS / f"calib/{corner}_temp_27/calib_held.log").read_text()
-        sweep = calib.sweep_points(text)
+        sweep = circuit.sweep_points(text)
         tc = measure.box_tc_ppm(sweep["temp"], sweep["vref"])
         axes.plot(sweep["temp"], [v * 1e3 for v in sweep["vref"]], marker="o", markersize=3,
                   label=f"{corner}, {tc:.0f} ppm/C")
@@ -35,7 +34,7 @@ def vref_against_temperature(axes):
 
 
 def power_up(axes):
-    data = measure.read_wrdata(RUNS / "startup/tt/startup.dat", WAVES)
+    data = measure.read_wrdata(RUNS / "startup/tt/startup.dat", circuit.WAVES)
     time = data["scale"] * 1e6
     axes.plot(time, data["vref"], label="VREF")
     axes.plot(time, data["por_n"], label="por_n", alpha=0.7)
@@ -103,11 +102,38 @@ def tc_against_code(axes):
     axes.legend()
 
 
+LVOUT_WAVES = ["vref", "vref_lv", "lv_en", "done", "isup", "phi"]
+
+
+def sampled_output(axes):
+    """vref_lv of the whole circuit at tt through two connections of the 2 pF sampling
+    capacitor, against its level just before the first."""
+    data = measure.read_wrdata(RUNS / "lvout_top/tt/lvout_top.dat", LVOUT_WAVES)
+    time, level, phase = data["scale"], data["vref_lv"], data["phi"]
+    edges = measure.rising_edges(time, phase, 0.5, 1.3)
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} sampling connections in lvout_top, not 4 or more")
+    start, stop = edges[2] - 2e-6, edges[3] + 9e-6
+    inside = (time >= start) & (time <= stop)
+    before = float(np.interp(edges[2] - 0.1e-6, time, level))
+    axes.plot((time[inside] - edges[2]) * 1e6, (level[inside] - before) * 1e3)
+    for edge in edges[2:4]:
+        axes.axvspan((edge - edges[2]) * 1e6, (edge - edges[2]) * 1e6 + 1, color="gray", alpha=0.2)
+    axes.axhline(-before * 1e3 * 1e-3, color="red", linewidth=0.8, label="-0.1 %")
+    axes.axhline(before * 1e3 * 1e-3, color="red", linewidth=0.8)
+    axes.set_xlabel("time from a connection (us), shaded while connected")
+    axes.set_ylabel("vref_lv change (mV)")
+    axes.set_title("vref_lv with 2 pF sampled every 10 us and 2 uA, tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+
+
 def main():
     for name, draw, size in (("vref_temperature", vref_against_temperature, (6, 4)),
                              ("powerup", power_up, (7, 4)),
                              ("offset_seeds", offsets, (6, 4)),
-                             ("tc_code", tc_against_code, (6, 4))):
+                             ("tc_code", tc_against_code, (6, 4)),
+                             ("lvout_kick", sampled_output, (6, 4))):
         figure, axes = plt.subplots(figsize=size)
         draw(axes)
         figure.tight_layout()

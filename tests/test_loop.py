@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench import loop, measure, post_psrr
+from bench import circuit, loop, measure, post_psrr
 from bench.measure import MeasureError
 
 # three real poles, 50 dB at DC
@@ -77,7 +77,7 @@ def test_double_injection_recovers_the_loop():
 def test_bench_files_give_the_known_margins(tmp_path):
     freq = np.logspace(0, 9, 361)
     write_runs(tmp_path, freq, *injections(freq))
-    points, gain, voltage_only = loop.loop_gain(tmp_path)
+    points, gain, voltage_only = circuit.loop_gain(tmp_path)
     figures = measure.loop_figures(points, gain)
     figures.update(measure.gain_margin(points, gain))
     crossover, phase_margin, phase_crossover, margin = known_margins()
@@ -94,7 +94,7 @@ def test_swapped_current_sign_is_not_the_loop(tmp_path):
     freq = np.logspace(0, 9, 361)
     voltage_ratio, current_ratio = injections(freq)
     write_runs(tmp_path, freq, voltage_ratio, -current_ratio - 2)
-    _, gain, _ = loop.loop_gain(tmp_path)
+    _, gain, _ = circuit.loop_gain(tmp_path)
     assert not np.allclose(gain, true_loop(freq), rtol=0.05)
 
 
@@ -119,16 +119,16 @@ def test_gain_margin_without_phase_crossing_fails():
 
 def test_missing_or_garbled_runs_fail(tmp_path):
     with pytest.raises(MeasureError):
-        loop.loop_gain(tmp_path)
+        circuit.loop_gain(tmp_path)
     freq = np.logspace(0, 9, 361)
     write_runs(tmp_path, freq, *injections(freq))
     (tmp_path / "loop_current.dat").write_text("1 0.5\n")
     with pytest.raises(MeasureError):
-        loop.loop_gain(tmp_path)
+        circuit.loop_gain(tmp_path)
     write_runs(tmp_path, freq, *injections(freq))
     np.savetxt(tmp_path / "loop_current.dat", np.column_stack([freq * 2, freq * 0, freq * 0]))
     with pytest.raises(MeasureError, match="frequency points"):
-        loop.loop_gain(tmp_path)
+        circuit.loop_gain(tmp_path)
 
 
 def test_added_capacitance(monkeypatch):
