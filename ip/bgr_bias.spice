@@ -10,7 +10,7 @@ XM3 kick kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29
 XM4 ng kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two units of 0.25 uA each side
 
-* source resistor, four of the core's unit segments
+* source resistor, four res_high_po segments of w=0.69 l=72
 XRs0 ns rs1 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRs1 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRs2 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=72

@@ -3,7 +3,7 @@
 
 Xinv lv_en vss vss vdd vdd lv_en_n sky130_fd_sc_hd__inv_1
 
-* divider, 30 of the core's unit segments
+* divider, 30 res_high_po segments of w=0.69 l=72
 * 1.03 MOhm, so 1.2 uA from VREF whatever lv_en is. Tap 20 segments up, cascode bias 25 up.
 XRD0 vref d1 vss sky130_fd_pr__res_high_po w=0.69 l=72
 XRD1 d1 d2 vss sky130_fd_pr__res_high_po w=0.69 l=72
