@@ -271,3 +271,69 @@ windows, and the plan's resistive tap raises VREF rather than lowering it. A ser
 zero TC in R1 also flattens the core (4.4 ppm/C at 1.21 V), which points at a mixed-material
 R1, but that is a change of architecture that the review has not seen. After these three
 attempts the correction is not built, and the fractional R2 stays.
+
+Model offset sigma counted one finger
+-------------------------------------
+
+The model's op-amp offset sigma was 3.04 mV because it took the area of one 5 x 2 um finger of
+the input pair instead of the side's four (``mult=4``). Summing w l mult over each side's
+devices, found by their nets in the op-amp block run, gives 1.59 mV (model bench at tt). The
+spread hardly moved, because the search removes that offset and leaves quantisation. The
+extracted op-amp renames its devices, so the bench finds them by their nets, and ngspice's
+``[id]`` and ``[gm]`` already include ``m``.
+
+Model offset from the op-amp alone
+----------------------------------
+
+The model bench now runs the op-amp with its DAC and the bias block alone at the held code,
+with VB servoed until the output sits at the model's VREF and the core's current drawn from
+it. Its VA - VB matched the whole loop's to under 1 uV at every corner until the low-voltage
+output was added to bgr_top. Its divider draws 1.2 uA from VREF, the block run did not carry
+it, and the difference grew to 49 uV (tt). The block run now places bgr_lvout as bgr_top does
+(lv_en low), and row ``model_block_offset`` reads 0.65 to 0.80 uV (whole run on commit
+3119845).
+
+Low-voltage output buffer
+-------------------------
+
+Five cuts of bgr_lvout failed before the one that landed (``lvout`` and ``lvout_top`` benches):
+
+- A two-stage Miller amplifier with a pfet output left 1.2 % at the end of a 2 pF connection,
+  because a pfet's gm/ID tops out near 18. An nfet follower in weak inversion, whose output
+  conductance is near ID/VT, recovers most of the kick by itself.
+- With only a capacitor at the follower's gate the OTA integrated each kick and left 0.4 to
+  1 %. A series resistor puts a zero near 470 kHz; a larger one rings.
+- At full pair current the mirror needed about 1.3 V of VSG, which put the cascodes in triode at
+  ss_cold (45 to 52 dB of loop gain). Self-cascoded mirror devices at a third of the pair's
+  current, with the rest bled into the cascode sources, give 66 dB.
+- Bleed devices on ``kick`` that switched with lv_en moved every bias current of the IP, and
+  VREF by 8.7 mV at tt. They have a local gate line now, and only one unit sits on ``kick``.
+- The pair's gate charge pulled the divider's tap by 0.2 V and VREF by 2.9 mV when the buffer
+  turned on. A 5 pF capacitor on the tap and a weak output pull-down bring it to 0.79 mV.
+
+Flat current
+------------
+
+With equal VBE resistors the flat loop also balances with both pnps off, at any current. One
+calib draw sat there at 50 C (a 55 ppm/C outlier) and a dac_loop draw had its mid code 0.7 LSB
+off. Branch A's resistor is now 10 % above branch B's, so that state leaves fa - fb at 27 mV or
+more, and ``flat_loop`` checks the margin (row ``flat_unbalance``). The first loop break of
+that bench moved only the amplifier's nfet drain and read a gain of 0.95, because every device
+with its drain on the gate line must sit on the driver's side of the break.
+
+The flat current itself drifts by 36 ppm/C over 0 to 85 C, against the 20 ppm/C aimed at. The
+drift is the bow alone (a relative curvature of -3.3e-6 per C squared with the linear part tuned
+out), from the pnp's VBE and the resistor's second-order TC. A ΔVBE/R plus VBE/R sum with its
+PTAT share tuned gave 35.6 ppm/C, a curvature leg VT ln(Iq/Ic)/Rc into a pnp on a flat copy made
+the bow worse at a fixed PTAT share, and the same leg with the share retuned gave 35.1 to
+36.5 ppm/C. The row stays on ``signoff/pending``. The trim step then follows the resistors
+within 36 ppm/C, against the 3000 ppm/C of n VT, which is what the worst-seed TC needed
+(37 ppm/C over 20 seeds, was 83).
+
+Loop margin with the new core and output
+----------------------------------------
+
+The bandgap loop's phase margin fell from 85.6 to 77.2 degrees at tt and its gain margin from
+31 to 20.5 dB (``loop`` bench, whole run on commit 3119845), with the 2:16 core, its larger
+wire estimates and the low-voltage output's divider on VREF. The row's 55 degrees still holds
+with 22 degrees to spare.

@@ -5,9 +5,11 @@ Before design work the plan was read against the specification alone, working co
 hand with the kit's model parameters and simulating nothing. A second reading of the same kind
 added two cases (S1, S2). Each finding below names the test or run that covers it. Where that run is
 not built yet, the finding is also on ``signoff/pending``. The landed circuit was then read the
-same way, with runs of its benches (L1, L2 and the smaller findings Ls1 to Ls6), and D1 is the
-planted layout fault. Figures quoted in the table are from ``signoff run signoff/bandgap.toml``
-on commit 62edc4d, with the drawn op-amp extracted, unless a row names another run.
+same way, with runs of its benches (L1 to L5 and the smaller findings Ls1 to Ls6), and D1 is the
+planted layout fault. The later-work plan had a reading of its own (R10 to R14). Figures of L3
+to L5, R8 and R10 to R14 are from ``signoff run signoff/bandgap.toml`` on commit 3119845, the
+rest from the run on commit 62edc4d, with the drawn op-amp extracted in both, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +81,10 @@ on commit 62edc4d, with the drawn op-amp extracted, unless a row names another r
      - The trim step tracks n VT while the Vth offset it cancels is flat, so a part trimmed
        by 4.5 mV drifts to 130 to 150 ppm/C.
      - misses the worst-seed TC (stretch)
-     - A temperature-flat idac reference, once the binding rows hold.
-     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed``, and the plot of TC
-       against the code's distance from mid range (``doc/tc_code.png``); the fix is not
-       built.
+     - A temperature-flat idac reference from a pnp ΔVBE/R and VBE/R loop in bgr_bias
+       (see L4).
+     - ``calib`` over 20 seeds at tt, stretch row ``tc_worst_seed`` (37.0 ppm/C, was 83.3),
+       and the plot of TC against the code's distance from mid range (``doc/tc_code.png``).
    * - R9
      - The plan's offset gain (11.6) and VREF would have put VREF near 1.265 V.
      - would fail the VREF rows
@@ -177,3 +179,65 @@ on commit 62edc4d, with the drawn op-amp extracted, unless a row names another r
      - Caught by LVS.
      - ``tests/faults/pair_without_lvtn.patch`` in ``signoff/opamp.toml``, which must fail
        ``lvs``.
+   * - L3
+     - A 1 pF sampled load at 1 MHz leaves VREF 2.5 mV high at the sampling instant, and a DC
+       load moves the trimmed offset by about 35 uV per uA (the review's runs).
+     - VREF cannot serve the converter
+     - VREF stays for high-impedance inputs. bgr_lvout buffers 2/3 of it for the converter.
+     - ``lvout``, ``lvout_loop`` and ``lvout_top`` rows: error at the end of each 2 pF
+       connection with 2 uA (0.087 % worst, limit 0.1 %), ratio, loop gain and phase margin
+       with the reservoir, VREF glitch on lv_en, supply current with the output on.
+   * - L4
+     - On draws outside CI's seeds the worst-seed TC reaches 126 ppm/C and the trimmed
+       offset passes 0.5 mV at a temperature end in 8 of 60 draws (R8).
+     - part-to-part TC
+     - The trim DAC's reference is the flat current, so the trim step follows the resistors
+       (LSB 0.414 to 0.422 mV at the three corners, was 0.38 to 0.50).
+     - ``calib`` prints ``vos_trimmed_0c_mv`` and ``vos_trimmed_85c_mv`` beside the TC;
+       ``tc_worst_seed`` over 20 seeds; ``make draws`` over 1000 model parts.
+   * - L5
+     - The model bench passed the transistors' own VA - VB into the model, so agreement
+       tested only the core equations, and the device currents were typed constants.
+     - the model's agreement proves little
+     - The offset against temperature, the trim step and the device currents and gm come from
+       an op-amp block run at the held code with the bias block and the low-voltage output.
+     - rows ``model_agreement`` and ``model_block_offset`` (block against whole loop, under
+       1 uV); ``tests/test_sar_rtl.py`` runs the RTL search and the model's on one table.
+   * - R10
+     - The curvature coupling was sized without the emitter resistances: with R3 = R1 and
+       one Q3 unit the gain is 0.9 against the 4.9 needed.
+     - correction without effect
+     - Q3 of eight units with R3 near zero, as planned, was tried in a scratch deck of the
+       core. It raised the box TC in every case (see the design notes), so the correction is
+       not built.
+     - ``signoff/pending`` row ``curvature_correction`` with the attempts' figures.
+   * - R11
+     - Removing the bow moves the zero-TC VREF towards EG, out of the locked windows.
+     - VREF row missed
+     - No correction is built. The attempts showed VREF falling to 1.04 to 1.20 V with the
+       planned coupling, and rising to 1.27 to 1.42 V with a current drawn out of Q2's node.
+     - ``signoff/pending`` row ``curvature_correction``.
+   * - R12
+     - An I3/I error of one percent moves VREF by about 1.3 mV.
+     - spread
+     - Not built, so no term. The model has the hook for more core terms (the short R2
+       segment is read from its own block run).
+     - ``signoff/pending`` row ``curvature_correction``.
+   * - R13
+     - A single-stage buffer has 1/gm of output resistance, the kick was judged at the wrong
+       instant, the enable slewed 20 pF from a 1 uA tail, and the budget left out the load.
+     - vref_lv misses 0.1 %
+     - OTA with a cascoded 400 um2 pair driving an nfet follower, a series RC at the
+       dominant node, 66 dB of loop gain at ss_cold, the error judged at the end of each
+       connection, 2 uA DC load, and the supply budget with every term (36.0 uA at tt).
+     - ``lvout`` and ``lvout_top`` rows at every corner; ``lvout_supply_current``.
+   * - R14
+     - If the flat-current loop stays dead, idac is zero, the SAR trims nothing, and VREF moves
+       too little for the VREF detector to notice.
+     - wrong calibration in the field
+     - A copy of the flat current is compared with 0.12 uA from the multiplier, and
+       bgr_startup releases por_n only once it passes (flat_ok). The loop's start-up runs
+       from kick, and its amplifier is an nfet_lvt pair.
+     - ``flat`` rows ``flat_watch_dead`` (gate line pinned, no por_n edge) and
+       ``flat_watch_live`` (one edge); ``flat_loop`` rows ``flat_phase_margin`` and
+       ``flat_unbalance``.

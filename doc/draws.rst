@@ -25,7 +25,7 @@ therefore shows the drift of its trim (finding L4 of the design review). The tar
 Results
 -------
 
-Run with ``make draws`` in a fresh clone of commit fb32331 (2026-12-25), the drawn op-amp
+Run with ``make draws`` in the checkout of commit 3119845 (2026-12-25), the drawn op-amp
 extracted. These are model figures for mismatch only, and no transistor run stands behind the
 individual parts.
 
@@ -35,33 +35,34 @@ individual parts.
    * - Figure
      - Value
    * - calibrated VREF at 27 C, mean
-     - 1.2359 V
+     - 1.2396 V
    * - calibrated VREF, 3-sigma
-     - 0.605 % (the stretch row asks for 0.5 %, missed)
+     - 0.403 % (the stretch row asks for 0.5 %, met)
    * - codes found
      - 18 to 46
    * - residual offset, sigma
-     - 0.119 mV
+     - 0.123 mV
    * - box TC with the code held, median
-     - 33 ppm/C
+     - 16.4 ppm/C
    * - box TC, worst part
-     - 169 ppm/C
+     - 33.8 ppm/C
    * - parts above 100 ppm/C
-     - 31 of 1000
+     - 0 of 1000
    * - parts with more than 0.5 mV of trimmed offset at 0 or 85 C
-     - 98 of 1000
+     - 0 of 1000
 
-The spread row is missed, as in the model bench itself (``vref_spread``, 0.605 % at tt). Two
-terms set most of it. Drawn alone from the same parameters, the threshold offset gives 0.35 %
-(the quantisation of the 0.42 mV step, since the search removes the rest) and the resistor
-segments give 0.47 %.
+Quantisation sets most of the spread. Drawn alone from the same parameters (4000 parts, a
+script we don't keep), the threshold offset gives 0.35 % (the 0.41 mV step, since the search
+removes the rest), the resistor segments 0.11 %, the pnp IS 0.12 % and the pnp BF 0.09 %.
+Before the core's resistors grew sixteen-fold and Q1 became two units, the resistors alone gave
+0.47 %.
 
-The mean sits 1.2 mV above the nominal transistor part (1.2347 V). The nominal part ends at
-code 31 with +0.1 mV of residual offset, which lowers its VREF by about 12 times that, whereas
-the residuals of the draws centre on zero.
+The mean sits 2 mV above the nominal transistor part (1.2376 V). The nominal part ends at code
+31 with +0.15 mV of residual offset, which lowers its VREF by about 12 times that, whereas the
+residuals of the draws centre on zero.
 
-The fan of held-code curves widens with the distance from 27 C. Parts trimmed by several
-millivolts carry a step that drifts with n VT while their threshold offset does not, so about
-one part in ten leaves more than 0.5 mV of offset at a temperature end.
+With the flat trim reference the step no longer drifts with n VT, so a part trimmed by several
+millivolts keeps its trim over temperature. No part leaves more than 0.5 mV of offset at a
+temperature end, where one part in ten did with the multiplier's current as the reference.
 
 .. image:: draws_histogram.png

@@ -119,7 +119,7 @@ def sampled_output(axes):
     axes.plot((time[inside] - edges[2]) * 1e6, (level[inside] - before) * 1e3)
     for edge in edges[2:4]:
         axes.axvspan((edge - edges[2]) * 1e6, (edge - edges[2]) * 1e6 + 1, color="gray", alpha=0.2)
-    axes.axhline(-before * 1e3 * 1e-3, color="red", linewidth=0.8, label="-0.1 %")
+    axes.axhline(-before * 1e3 * 1e-3, color="red", linewidth=0.8, label="+-0.1 %")
     axes.axhline(before * 1e3 * 1e-3, color="red", linewidth=0.8)
     axes.set_xlabel("time from a connection (us), shaded while connected")
     axes.set_ylabel("vref_lv change (mV)")

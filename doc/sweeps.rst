@@ -20,7 +20,7 @@ target then exits non-zero. From a fresh clone after ``make all`` the target tak
 Results
 -------
 
-Run with ``make sweeps`` in a fresh clone of commit fb32331 (2026-12-25), the drawn op-amp
+Run with ``make sweeps`` in the checkout of commit 3119845 (2026-12-25), the drawn op-amp
 extracted and the other blocks as schematic netlists. All nine corners ran, and none failed.
 The offsets are VA - VB in the closed loop with the code held, signed.
 
@@ -36,72 +36,71 @@ The offsets are VA - VB in the closed loop with the code held, signed.
      - VA - VB at 85 C (mV)
    * - tt, 1.71 V
      - 31
-     - 1.23466
-     - 14.29
-     - 1.50
-     - 0.093
-     - 0.141
+     - 1.23749
+     - 12.36
+     - 1.30
+     - 0.151
+     - 0.199
    * - tt, 1.8 V
      - 31
-     - 1.23471
-     - 14.29
-     - 1.50
-     - 0.089
-     - 0.137
+     - 1.23756
+     - 12.36
+     - 1.30
+     - 0.146
+     - 0.193
    * - tt, 1.89 V
      - 31
-     - 1.23475
-     - 14.20
-     - 1.49
-     - 0.086
-     - 0.132
+     - 1.23762
+     - 12.26
+     - 1.29
+     - 0.141
+     - 0.187
    * - ss, 1.71 V
      - 31
-     - 1.23583
-     - 14.28
-     - 1.50
-     - 0.109
-     - 0.157
+     - 1.23848
+     - 12.92
+     - 1.36
+     - 0.166
+     - 0.216
    * - ss, 1.8 V
      - 31
-     - 1.23588
-     - 14.18
-     - 1.49
-     - 0.105
-     - 0.152
+     - 1.23855
+     - 12.82
+     - 1.35
+     - 0.160
+     - 0.209
    * - ss, 1.89 V
      - 31
-     - 1.23593
-     - 14.09
-     - 1.48
-     - 0.101
-     - 0.148
+     - 1.23862
+     - 12.82
+     - 1.35
+     - 0.154
+     - 0.203
    * - ff, 1.71 V
      - 31
-     - 1.23363
-     - 14.21
-     - 1.49
-     - 0.078
-     - 0.127
+     - 1.23662
+     - 12.65
+     - 1.33
+     - 0.139
+     - 0.186
    * - ff, 1.8 V
      - 31
-     - 1.23367
-     - 14.11
-     - 1.48
-     - 0.075
-     - 0.123
+     - 1.23669
+     - 12.65
+     - 1.33
+     - 0.133
+     - 0.180
    * - ff, 1.89 V
      - 31
-     - 1.23371
-     - 14.02
-     - 1.47
-     - 0.072
-     - 0.119
+     - 1.23674
+     - 12.75
+     - 1.34
+     - 0.128
+     - 0.174
 
-Every corner lands on code 31, and the box TC stays between 14.0 and 14.3 ppm/C. The supply
-moves VREF by less than 0.1 mV, while the process moves it by 2.3 mV (ss high, ff low). The
-curves are the bow of Q1's VBE with their peak near 40 C. The trimmed offset stays under
-0.16 mV at both ends, because a nominal part needs only one step of trim and the drift of that
-step is small.
+Every corner lands on code 31, and the box TC stays between 12.3 and 12.9 ppm/C. The supply
+moves VREF by about 0.1 mV, the process by 1.9 mV (ss high, ff low). The short R2 segment
+leaves VREF equal at 0 and 85 C, so the curves are the bow of Q1's VBE alone, with their
+peak near 42 C. The trimmed offset stays under 0.22 mV at both ends.
 
 .. image:: sweeps_vref.png

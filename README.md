@@ -1,112 +1,155 @@
 # rasa-bandgap
 
-rasa-bandgap is a 1.2 V bandgap reference for SKY130 that trims its own error amplifier at every
-power-up. It is IP for the ADC of a wearable biopotential monitor, which needs a reference that
-holds from part to part without a production trim step. At power-up the op-amp runs open loop
-as a comparator with both inputs on the loop's common mode, a 6-bit successive-approximation
-search sets a current trim DAC in its first-stage loads, and then the loop closes and the code
-is held. The residual offset after that search sets the part-to-part spread of VREF.
-
-Supply 1.71 to 1.89 V, 0 to 85 C, a 100 kHz clock and a 10 us supply ramp from the system.
+rasa-bandgap is a self-calibrating 1.2 V bandgap reference for SKY130, IP for the ADC of a
+wearable biopotential monitor. At every power-up its error amplifier runs as a comparator, a
+6-bit successive-approximation search trims the amplifier's offset through a current DAC, and
+then the loop closes and the code is held, so parts agree without a production trim. A buffered
+output at 2/3 of VREF (vref_lv, 0.82 V) drives the converter. Supply 1.71 to 1.89 V, 0 to
+85 C, a 100 kHz clock and a 10 us supply ramp from the system.
 
 ```
-              kick          ibias, idac, hold
- ┌───────────┐───►┌──────────┐────────────────►┌────────────────────────┐
- │bgr_startup│    │ bgr_bias │  ihold (cal=1)  │ bgr_opamp              │
- │senses vref│    │ beta mult├───────┐         │  two-stage Miller      │
- └─┬────┬────┘    └──────────┘       │         │  trim DAC, 6 bit       │
-   │    │ inject                     ▼         │  cal switches          │
-   │    └──────────────────────► VREF ◄────────┤  out (cal = 0)         │
-   │                   (2 pF)     │            │  comparator stage ─────┼── cmp ──┐
-   │                        ┌─────┴──────┐     └──▲──────▲──────────────┘         │
-   │                        │ bgr_core   │ va, vb │      │ cal, trim[5:0]         │
-   │                        │ R2a R2b R1 ├────────┘      │                        │
-   │                        │ Q1:Q2 = 1:8│         ┌─────┴─────────────┐          │
-   │                        └────────────┘  clk ──►│ bgr_cal (SV)      │◄─────────┘
-   └──────── por_n ─────────────────── rst_n ─────►│ sequencer and SAR ├──► done
-                                                   └───────────────────┘
+              kick                  tail, out bias
+ bgr_startup ──────► bgr_bias ─────────────────────────► bgr_opamp ─── cmp ───► bgr_cal (SV)
+  │  ▲   ▲  flat_ok   │  │ idac, flat current ──────────► trim DAC ◄── cal, trim[5:0] ─┘
+  │  │   └────────────┘  │ hold (cal = 1)                 │ out (cal = 0)       ▲ clk
+  │  │ sense             ▼                                │                     │
+  │  └─────────────────► VREF ◄─────────────────────────┘                     │
+  │  inject ───────────►  │  ▲ va, vb                                          │ rst_n
+  │                       ▼  │                                                 │
+  │                    bgr_core: Q1:Q2 = 2:16, R2/R1 = 10.38                  │
+  └─────────────────────────────── por_n ─────────────────────────────────────┘
+               VREF ──► bgr_lvout: divider, OTA, follower, 20 pF ──► vref_lv (lv_en)
 ```
-
-| Block | File | What it is |
-|---|---|---|
-| bgr_core | `ip/bgr_core.spice` | Kuijk core, pnp_05v5 1:8 in a 3x3 common-centroid array with dummies, res_high_po unit segments, R2/R1 = 10 |
-| bgr_opamp | `ip/bgr_opamp.spice`, `ip/bgr_trimdac.spice`, layout `layout/bgr_opamp.py` | two-stage Miller op-amp (nfet_01v8_lvt pair), 6-bit trim DAC with the rounding half-unit, calibration switches, comparator stage; drawn and extracted |
-| bgr_bias | `ip/bgr_bias.spice` | weak-inversion beta multiplier with its own start-up leg, mirrored bias currents and the hold source |
-| bgr_startup | `ip/bgr_startup.spice` | VREF detector with hysteresis, supply detector, injection, kick, filtered por_n |
-| bgr_top | `ip/bgr_top.spice` | wires the blocks, with kit buffers on the logic pins |
-| bgr_cal | `rtl/bgr_cal.sv` | calibration sequencer and SAR, simulated in ngspice through d_cosim and Verilator |
 
 ## Results
 
-Figures from `signoff run signoff/bandgap.toml` and `signoff run signoff/opamp.toml` (the
-commands CI runs) on commit 62edc4d, 2026-12-25. The op-amp with its trim DAC is drawn
-(`layout/bgr_opamp.py`), and every bench that contains it simulates its extracted netlist; the
-core, the bias generator and the start-up circuit are schematic netlists with estimated wire
-loads. The column "From" says which: "extracted op-amp" means the whole circuit with the drawn
-op-amp, "schematic" a bench without the op-amp (or, for the half-unit row, the DAC's own
-schematic), "model" the behavioural model. Stretch rows are printed and gate nothing. Offsets are
-magnitudes of VA - VB in the closed loop; the noise figure is an estimate integrated from
-`.noise`.
+From `signoff run signoff/bandgap.toml` on commit 3119845 (2026-12-25), with the drawn op-amp
+extracted. The verdict is SIGNOFF OPEN: every binding row is met at every corner, and the two
+failing items are listed on `signoff/pending` (a test case of the calib bench that expects a
+dead start, and the flat current's drift). The full table is below.
 
-`signoff/bandgap.toml` ends in SIGNOFF OPEN, not signed off: every binding row is met, and the
-one item that fails is a case listed on `signoff/pending` (the calib bench started from
-VREF = VA = VB = 0 lands on the live state, so the refusal that the case expects has nothing
-to refuse). `signoff/opamp.toml` ends in SIGNOFF PASS.
+| Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| VREF after calibration (V) | 1.17 to 1.27 at tt, 1.15 to 1.29 | 1.2376 | 1.2374 | 1.2357 | extracted op-amp |
+| residual offset, worst seed (mV) | 0.5 | 0.258 (20 seeds) | 0.185 (5 seeds) | 0.214 (5 seeds) | extracted op-amp |
+| box TC 0 to 85 C, nominal (ppm/C) | 60 | 12.4 | 12.9 | 12.7 | extracted op-amp |
+| box TC, worst of 20 seeds (ppm/C) | 100 (stretch) | 37.0 | | | extracted op-amp |
+| loop phase margin, 2 pF (deg) | 55 | 77.2 | 77.2 | 77.4 | extracted op-amp |
+| PSRR at 1 kHz (dB) | 40 | 50.1 | 48.1 | 52.3 | extracted op-amp |
+| calibrated and settled after the ramp (us) | 200 | 95.8 | 96.2 | 95.3 | extracted op-amp |
+| supply current at 1.8 V, 27 C (uA) | 40 | 28.5, 36.0 with vref_lv on and loaded | | | extracted op-amp |
+| calibrated VREF 3-sigma, 1000 draws (%) | 0.5 (stretch) | 0.40 | 0.39 | 0.46 | model |
+| model against transistors (mV) | 1.5 | 0.45 | 0.44 | 0.40 | model and extracted op-amp |
+| vref_lv at the end of a 2 pF sample, 2 uA load (%) | 0.1 (own) | 0.019 | 0.050 | 0.087 | schematic |
+
+## Use
+
+Everything, as CI runs it: the build, `signoff run` on every configuration in `signoff/`, the
+pending list and the unit tests.
+
+    make check
+
+One bench at one corner, here the typical power-up that prints VREF, the code, the settling
+time and the supply current:
+
+    signoff sim signoff/bandgap.toml startup --corner tt
+
+The benches are plain ngspice decks and Python commands, and they run through `signoff`, which
+supplies the kit's models and the corners. `make sweeps` and `make draws` run the long
+temperature and supply sweeps and the 1000-draw model run (`doc/sweeps.rst`, `doc/draws.rst`).
+
+## Blocks
+
+| Block | File | What it is |
+|---|---|---|
+| bgr_core | `ip/bgr_core.spice` | Kuijk core, pnp_05v5 2:16 in a common-centroid array with a dummy ring, res_high_po units of w=2.85 l=291, R2/R1 = 10 units and a short segment |
+| bgr_opamp | `ip/bgr_opamp.spice`, `ip/bgr_trimdac.spice`, layout `layout/bgr_opamp.py` | two-stage Miller op-amp (nfet_01v8_lvt pair), 6-bit trim DAC with the rounding half-unit, calibration switches, comparator stage; drawn and extracted |
+| bgr_bias | `ip/bgr_bias.spice` | weak-inversion beta multiplier with its start-up leg, the flat current for the trim DAC (pnp ΔVBE/R plus VBE/R, with its watched copy flat_ok), mirrored bias currents and the hold source |
+| bgr_startup | `ip/bgr_startup.spice` | VREF detector with hysteresis, supply detector, injection, kick, por_n released once VREF, the supply and the flat current are up |
+| bgr_lvout | `ip/bgr_lvout.spice` | divider on VREF, OTA and nfet follower with a 20 pF reservoir, enable |
+| bgr_top | `ip/bgr_top.spice` | wires the blocks, with kit buffers on the logic pins; `views/bgr_top.sv` is its behavioural view for a system's digital simulation |
+| bgr_cal | `rtl/bgr_cal.sv` | calibration sequencer and SAR, simulated in ngspice through d_cosim and Verilator |
+
+## All rows
+
+The column "From" says what was simulated: "extracted op-amp" is a bench with the drawn op-amp's
+extracted netlist, "schematic" a bench without the op-amp (or the DAC's own schematic), "model"
+the behavioural model. Stretch rows are printed and gate nothing. Offsets are magnitudes of
+VA - VB in the closed loop, and the noise figure is an estimate integrated from `.noise`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| VREF after calibration, the 1.2 V bandgap voltage | at least 1.17, at most 1.27 | 1.2347 | V | tt | 1.2347 | 1.2347 | extracted op-amp | met |
-| VREF after calibration, the 1.2 V bandgap voltage | at least 1.15, at most 1.29 | 1.2349 | V | ss_cold | 1.2323 | 1.2349 | extracted op-amp | met |
-| op-amp input offset after calibration, 20 mismatch seeds | at most 0.5 | 0.263 | mV | tt sample 9 | 0.01 | 0.263 | extracted op-amp | met |
-| op-amp input offset after calibration, 5 seeds at slow and fast | at most 0.5 | 0.324 | mV | ff_hot sample 5 | 0.008 | 0.324 | extracted op-amp | met |
-| op-amp input offset before trim, 20 mismatch seeds | no limit |  | mV |  | 0.074 | 2.65 | extracted op-amp | measured (stretch) |
-| op-amp input offset before trim, 5 seeds at slow and fast | no limit |  | mV |  | 0.008 | 2.735 | extracted op-amp | measured (stretch) |
-| VREF box-method TC over 0 to 85 C, nominal devices | at most 60 | 14.293 | ppm/C | tt temp=27 | 14.018 | 14.293 | extracted op-amp | met |
-| VREF box-method TC over 0 to 85 C, worst of 20 mismatch seeds | at most 100 | 83.345 | ppm/C | tt sample 5 | 12.826 | 83.345 | extracted op-amp | met (stretch) |
-| bandgap loop phase margin, 2 pF on VREF | at least 55 | 85.08 | deg | ff_hot | 85.08 | 85.99 | extracted op-amp | met |
-| VREF supply rejection at 1 kHz | at least 40 | 48.241 | dB | ss_cold | 48.241 | 51.894 | extracted op-amp | met |
-| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 95.879 | us | ss_cold | 95.337 | 95.879 | extracted op-amp | met |
-| supply current after calibration, 1.8 V and 27 C | at most 40 | 25.668 | uA | tt | 25.668 | 25.668 | extracted op-amp | met |
-| model against transistors, worst VREF difference over 0 to 85 C | at most 1.5 | 0.21505 | mV | ff_hot | 0.13973 | 0.21505 | model and extracted op-amp | met |
-| calibrated VREF 3-sigma from the model, mismatch only, 1000 draws | at most 0.5 | 0.7924 | % | ff_hot | 0.55734 | 0.7924 | model | missed (stretch) |
-| VREF noise from 0.1 to 10 Hz, an estimate integrated from .noise | no limit |  | uV |  | 136.34 | 146.99 | estimate, extracted op-amp | measured (stretch) |
+| VREF after calibration, the 1.2 V bandgap voltage | at least 1.17, at most 1.27 | 1.2376 | V | tt | 1.2376 | 1.2376 | extracted op-amp | met |
+| VREF after calibration, the 1.2 V bandgap voltage | at least 1.15, at most 1.29 | 1.2376 | V | tt | 1.2357 | 1.2376 | extracted op-amp | met |
+| op-amp input offset after calibration, 20 mismatch seeds | at most 0.5 | 0.258 | mV | tt sample 7 | 0.006 | 0.258 | extracted op-amp | met |
+| op-amp input offset after calibration, 5 seeds at slow and fast | at most 0.5 | 0.214 | mV | ff_hot sample 2 | 0.002 | 0.214 | extracted op-amp | met |
+| op-amp input offset before trim, 20 mismatch seeds | no limit |  | mV |  | 0.157 | 3.553 | extracted op-amp | measured (stretch) |
+| op-amp input offset before trim, 5 seeds at slow and fast | no limit |  | mV |  | 0.906 | 2.273 | extracted op-amp | measured (stretch) |
+| VREF box-method TC over 0 to 85 C, nominal devices | at most 60 | 12.919 | ppm/C | ss_cold temp=27 | 12.358 | 12.919 | extracted op-amp | met |
+| VREF box-method TC over 0 to 85 C, worst of 20 mismatch seeds | at most 100 | 37.001 | ppm/C | tt sample 11 | 10.514 | 37.001 | extracted op-amp | met (stretch) |
+| bandgap loop phase margin, 2 pF on VREF | at least 55 | 77.15 | deg | ss_cold | 77.15 | 77.42 | extracted op-amp | met |
+| VREF supply rejection at 1 kHz | at least 40 | 48.111 | dB | ss_cold | 48.111 | 52.264 | extracted op-amp | met |
+| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 96.19 | us | ss_cold | 95.298 | 96.19 | extracted op-amp | met |
+| supply current after calibration, 1.8 V and 27 C | at most 40 | 28.46 | uA | tt | 28.46 | 28.46 | extracted op-amp | met |
+| model against transistors, worst VREF difference over 0 to 85 C | at most 1.5 | 0.44785 | mV | tt | 0.40152 | 0.44785 | model and extracted op-amp | met |
+| calibrated VREF 3-sigma from the model, mismatch only, 1000 draws | at most 0.5 | 0.46379 | % | ff_hot | 0.39166 | 0.46379 | model | met (stretch) |
+| VREF noise from 0.1 to 10 Hz, an estimate integrated from .noise | no limit |  | uV |  | 135.43 | 144.13 | estimate, extracted op-amp | measured (stretch) |
 | self-checking calibration bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | RTL | met |
 | worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 4998.9 | ns | tt | 4998.9 | 4998.9 | stock flow | met |
 | worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.3107 | ns | tt | 0.3107 | 0.3107 | stock flow | met |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | stock flow | met |
-| cal held low, codes 31 and 32: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.2771 | us | ss_cold code=32 | 0.53049 | 3.2771 | extracted op-amp | met |
+| cal held low, codes 31 and 32: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.3431 | us | ss_cold code=31 | 0.48905 | 3.3431 | extracted op-amp | met |
 | cal held low, codes 31 and 32: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt code=31 | 1 | 1 | extracted op-amp | met |
 | power-up with the logic: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | extracted op-amp | met |
-| lowest VREF in the 10 us after the loop closes, above the start-up release level | at least 0.9 | 1.1232 | V | ff_hot | 1.1232 | 1.1335 | extracted op-amp | met |
+| lowest VREF in the 10 us after the loop closes, above the start-up release level | at least 0.9 | 1.1187 | V | ss_cold | 1.1187 | 1.152 | extracted op-amp | met |
 | start-up with bias and core, cal high: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | schematic | met |
-| start-up circuit current once released, VREF at 1.235 V | at most 0.5 | 0.38702 | uA | ff_hot | 0.25844 | 0.38702 | schematic | met |
+| start-up circuit current once released, VREF at 1.235 V | at most 0.5 | 0.38708 | uA | ff_hot | 0.25844 | 0.38708 | schematic | met |
 | lowest por_n during a 0.3 us VREF dip to 0.7 V, above half the supply | at least 0.9 | 1.71 | V | ss_cold | 1.71 | 1.89 | schematic | met |
 | trim DAC: decision shift of the half-unit when cal falls | at least 0.45, at most 0.55 | 0.50516 | LSB | ss_cold | 0.49738 | 0.50516 | schematic | met |
-| trim DAC: worst step error, closed loop at the input | at most 0.5 | 0.032702 | LSB | ff_hot | 0.01964 | 0.032702 | extracted op-amp | met |
-| trim DAC: worst step error, closed loop at the input, 10 mismatch seeds | at most 0.5 | 0.27834 | LSB | tt sample 3 | 0.039795 | 0.27834 | extracted op-amp | met |
+| trim DAC: worst step error, closed loop at the input | at most 0.5 | 0.030298 | LSB | ff_hot | 0.021167 | 0.030298 | extracted op-amp | met |
+| trim DAC: worst step error, closed loop at the input, 10 mismatch seeds | at most 0.5 | 0.49159 | LSB | tt sample 8 | 0.037399 | 0.49159 | extracted op-amp | met |
 | calib bench's held-code analyses started from VREF = VA = VB = 0: figures refused | at least 1, at most 1 | 0 |  | tt | 0 | 0 | extracted op-amp | missed |
 | trim code after a 1 us supply ramp, distance from the 10 us ramp's code | at most 1 | 0 | LSB | ss_cold sample 1 | 0 | 0 | extracted op-amp | met |
 | trim code after a 100 us supply ramp, distance from the 10 us ramp's code | at most 1 | 0 | LSB | ss_cold sample 1 | 0 | 0 | extracted op-amp | met |
-| trim code after a 1 ms supply ramp, distance from the 10 us ramp's code | at most 1 | 1 | LSB | ss_cold sample 5 | 0 | 1 | extracted op-amp | met |
-| op-amp input offset after calibration, 1 us supply ramp | at most 0.5 | 0.18492 | mV | ss_cold sample 5 | 0.0076591 | 0.18492 | extracted op-amp | met |
-| op-amp input offset after calibration, 10 us supply ramp | at most 0.5 | 0.18491 | mV | ss_cold sample 5 | 0.0076604 | 0.18491 | extracted op-amp | met |
-| op-amp input offset after calibration, 100 us supply ramp | at most 0.5 | 0.18491 | mV | ss_cold sample 5 | 0.0076618 | 0.18491 | extracted op-amp | met |
-| op-amp input offset after calibration, 1 ms supply ramp | at most 0.5 | 0.14023 | mV | ss_cold sample 5 | 0.0076751 | 0.14023 | extracted op-amp | met |
-| VREF after calibration, 1 us supply ramp | at least 1.15, at most 1.29 | 1.237 | V | ss_cold sample 3 | 1.2335 | 1.237 | extracted op-amp | met |
-| VREF after calibration, 10 us supply ramp | at least 1.15, at most 1.29 | 1.237 | V | ss_cold sample 3 | 1.2335 | 1.237 | extracted op-amp | met |
-| VREF after calibration, 100 us supply ramp | at least 1.15, at most 1.29 | 1.237 | V | ss_cold sample 3 | 1.2335 | 1.237 | extracted op-amp | met |
-| VREF after calibration, 1 ms supply ramp | at least 1.15, at most 1.29 | 1.2397 | V | ss_cold sample 5 | 1.2335 | 1.2397 | extracted op-amp | met |
+| trim code after a 1 ms supply ramp, distance from the 10 us ramp's code | at most 1 | 1 | LSB | ss_cold sample 2 | 0 | 1 | extracted op-amp | met |
+| op-amp input offset after calibration, 1 us supply ramp | at most 0.5 | 0.18542 | mV | ss_cold sample 3 | 0.035647 | 0.18542 | extracted op-amp | met |
+| op-amp input offset after calibration, 10 us supply ramp | at most 0.5 | 0.18542 | mV | ss_cold sample 3 | 0.035648 | 0.18542 | extracted op-amp | met |
+| op-amp input offset after calibration, 100 us supply ramp | at most 0.5 | 0.18543 | mV | ss_cold sample 3 | 0.03565 | 0.18543 | extracted op-amp | met |
+| op-amp input offset after calibration, 1 ms supply ramp | at most 0.5 | 0.32279 | mV | ss_cold sample 5 | 0.035662 | 0.32279 | extracted op-amp | met |
+| VREF after calibration, 1 us supply ramp | at least 1.15, at most 1.29 | 1.2414 | V | ss_cold sample 3 | 1.2366 | 1.2414 | extracted op-amp | met |
+| VREF after calibration, 10 us supply ramp | at least 1.15, at most 1.29 | 1.2414 | V | ss_cold sample 3 | 1.2366 | 1.2414 | extracted op-amp | met |
+| VREF after calibration, 100 us supply ramp | at least 1.15, at most 1.29 | 1.2414 | V | ss_cold sample 3 | 1.2366 | 1.2414 | extracted op-amp | met |
+| VREF after calibration, 1 ms supply ramp | at least 1.15, at most 1.29 | 1.2442 | V | ss_cold sample 5 | 1.2378 | 1.2442 | extracted op-amp | met |
 | rising edges of por_n with a 1 us supply ramp, exactly one | at least 1, at most 1 | 1 |  | ss_cold sample 1 | 1 | 1 | extracted op-amp | met |
 | rising edges of por_n with a 100 us supply ramp, exactly one | at least 1, at most 1 | 1 |  | ss_cold sample 1 | 1 | 1 | extracted op-amp | met |
 | rising edges of por_n with a 1 ms supply ramp, exactly one | at least 1, at most 1 | 1 |  | ss_cold sample 1 | 1 | 1 | extracted op-amp | met |
 | rising supply, VREF held at 1.235 V: vdd where por_n is released | at most 1.65 | 1.591 | V | ss_cold | 1.416 | 1.591 | schematic | met |
-| falling supply, VREF held at 1.235 V: vdd where por_n falls | at least 1 | 1.1221 | V | ff_hot | 1.1221 | 1.319 | schematic | met |
+| falling supply, VREF held at 1.235 V: vdd where por_n falls | at least 1 | 1.1227 | V | ff_hot | 1.1227 | 1.319 | schematic | met |
 | rising supply: rising edges of the supply detector, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | schematic | met |
+| op-amp block at the held code, closed-loop VA - VB against the whole circuit's, worst over 0 to 85 C | at most 10 | 0.797 | uV | ss_cold | 0.649 | 0.797 | extracted op-amp, block and whole | met |
+| vref_lv, buffer on and unloaded, VREF at 1.235 V | at most 1 | 0.82318 | V | ff_hot | 0.8231 | 0.82318 | schematic | met |
+| vref_lv against 2/3 of VREF, buffer on and unloaded, nominal devices | at least -0.5, at most 0.5 | -0.019564 | % | ss_cold | -0.019564 | -0.0083406 | schematic | met |
+| whole circuit, calibrated: vref_lv against 2/3 of VREF with the 2 uA load, nominal devices | at least -0.5, at most 0.5 | -0.019854 | % | ss_cold | -0.019854 | -0.0095222 | extracted op-amp | met |
+| vref_lv at the end of each 1 us connection of 2 pF (from vss, every 10 us), 2 uA load, against the unloaded level, worst of connections 4 to 10 | at most 0.1 | 0.087441 | % | ff_hot | 0.019013 | 0.087441 | schematic | met |
+| whole circuit, calibrated: vref_lv 30 us after lv_en rises, against its settled level | at most 1 | 3.4332e-05 | % | tt | 3.2404e-05 | 3.4332e-05 | extracted op-amp | met |
+| buffer loop phase margin with the 20 pF reservoir and 2 pF sampling capacitor, with and without the 2 uA load | at least 55 | 64.59 | deg | ff_hot | 64.59 | 77.4 | schematic | met |
+| buffer DC loop gain, with and without the 2 uA load | at least 60 | 66.34 | dB | ss_cold | 66.34 | 71.6 | schematic | met |
+| whole circuit, calibrated: peak VREF excursion when lv_en rises or falls, 0.1 percent of VREF | at most 1.2 | 0.78943 | mV | ff_hot | 0.57244 | 0.78943 | extracted op-amp | met |
+| whole circuit, calibrated: VREF excursion left 10 to 20 us after lv_en rises or falls, 0.02 percent of VREF | at most 0.25 | 0.036509 | mV | ss_cold | 0.0074466 | 0.036509 | extracted op-amp | met |
+| whole circuit, calibrated: supply current with lv_en high and the 2 uA load on vref_lv, 1.8 V and 27 C | at most 40 | 36.034 | uA | tt | 36.034 | 36.034 | extracted op-amp | met |
+| bgr_lvout supply current with lv_en high and no load | at most 6 | 5.5338 | uA | ff_hot | 5.4839 | 5.5338 | schematic | met |
+| bgr_lvout supply current with lv_en low, leakage only | at most 0.05 | 0.006403 | uA | ff_hot | 5.5673e-05 | 0.006403 | schematic | met |
+| whole circuit, calibrated: vref_lv at the end of connections 2 to 5 of 2 pF (from vss, every 10 us), against its level before sampling with the 2 uA load | at most 0.1 | 0.053922 | % | ss_cold | 0.018095 | 0.053922 | extracted op-amp | met |
+| flat-current loop phase margin, double injection at its gate line | at least 55 | 60.32 | deg | ss_cold | 60.32 | 62.61 | schematic | met |
+| flat current into the trim DAC, box drift over 0 to 85 C | at most 20 | 36.422 | ppm/C | tt | 36.118 | 36.422 | schematic | missed |
+| flat loop's gate line pinned to the supply: rising edges of por_n, none | at least 0, at most 0 | 0 |  | tt | 0 | 0 | schematic | met |
+| flat loop live, same power-up: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | schematic | met |
+| flat loop opened at its gate line: least fa - fb between the start-up's release and the operating point | at least 10 | 27.14 | mV | ss_cold | 27.14 | 27.75 | schematic | met |
 
-The drawn op-amp, `signoff run signoff/opamp.toml` on the same commit: zero DRC errors in
-KLayout and in Magic's full rules, LVS match, 164 x 154 um (25,229 um2), and its own rows on
-the extracted block alone (`bench/opamp_block.sp`, gain into 138 kOhm and 2 pF, measured at
+The drawn op-amp, `signoff run signoff/opamp.toml` on the same commit: SIGNOFF PASS, zero DRC
+errors in KLayout and in Magic's full rules, LVS match, 164 x 154 um (25,229 um2), and its own
+rows on the extracted block alone (`bench/opamp_block.sp`, gain into 138 kOhm and 2 pF, read at
 the inverting input):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -115,22 +158,8 @@ the inverting input):
 | open-loop DC gain, the sizing target | at least 72 | 70.18 | dB | ff_hot | 70.18 | 70.49 | missed (stretch) |
 | gain-bandwidth product from the gain at 100 kHz | at least 2.8 | 3.24 | MHz | ss_cold | 3.24 | 5.06 | met |
 
-The datasheet is `doc/datasheet.rst`; the design review table, design notes and crossing runs
-are in `doc/`.
-
-## Use
-
-The main job, a power-up at the typical corner that prints VREF, the trim code, the settling
-time and the supply current:
-
-    make typical
-
-The tests, as CI runs them (build, `signoff run` on every configuration in `signoff/`, the
-open items, the unit tests):
-
-    bash .ci/run
-
-While designing, one bench at one corner is `signoff sim signoff/bandgap.toml BENCH --corner tt`.
+The datasheet is `doc/datasheet.rst`. The design review table, the design notes, the crossing
+runs and the long sweeps are in `doc/`.
 
 ## Tools
 
