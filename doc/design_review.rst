@@ -193,8 +193,10 @@ another run.
      - part-to-part TC
      - The trim DAC's reference is the flat current, so the trim step follows the resistors
        (LSB 0.414 to 0.422 mV at the three corners, was 0.38 to 0.50).
-     - ``calib`` prints ``vos_trimmed_0c_mv`` and ``vos_trimmed_85c_mv`` beside the TC;
-       ``tc_worst_seed`` over 20 seeds; ``make draws`` over 1000 model parts.
+     - ``calib`` prints ``vos_trimmed_0c_mv`` and ``vos_trimmed_85c_mv`` beside the TC, rows
+       ``offset_trimmed_cold``, ``offset_trimmed_hot`` and their ``_corners`` rows (0.30 mV
+       worst over the 30 seeds); ``tc_worst_seed`` over 20 seeds; ``make draws`` over 1000
+       model parts.
    * - L5
      - The model bench passed the transistors' own VA - VB into the model, so agreement
        tested only the core equations, and the device currents were typed constants.
