@@ -38,7 +38,7 @@ clean:
 	rm -rf build spec
 
 # once before the corners count as closed: the shortest benches at the crossings of the ranges
-CROSSING_BENCHES := startup startup_loop psrr loop dac opamp_ac bias startup_block
+CROSSING_BENCHES := startup startup_loop psrr loop dac opamp_ac bias startup_block lvout lvout_loop flat flat_loop
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_reslow ss_hot_reslow ff_hot_reshigh ff_cold_reshigh
 crossings: cosim
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \

@@ -233,9 +233,9 @@ passes its release level, cmp from the sign of a given offset at the code on the
         .cal(cal), .trim(trim), .done(reference_ready));
 
 ``tests/test_views.py`` runs the two together in Icarus and checks the code against the model's
-search for offsets on both sides of code boundaries. The view's figures (a step of 0.415 mV,
-an offset gain of 12.4 and VREF with no offset left of 1.2368 V) are the tt figures of the
-model bench.
+search for offsets on both sides of code boundaries. The view's figures are the tt figures of
+the model bench and the ``startup`` bench: a step of 0.414 mV, an offset gain of 12.42, VREF
+with no offset left of 1.2395 V, and por_n 2.4 us after the supply passes 1.53 V.
 
 Characteristics
 ---------------

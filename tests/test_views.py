@@ -10,9 +10,9 @@ import pytest
 from model import bgr_model as model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LSB_MV = 0.415
-GAIN = 12.4
-VREF_ZERO = 1.2368
+LSB_MV = 0.414
+GAIN = 12.42
+VREF_ZERO = 1.2395
 
 
 def run_view(tmp_path, offset_mv):
@@ -46,7 +46,7 @@ def test_view_search_matches_model(tmp_path, offset_mv):
     residual_mv = offset_mv - LSB_MV * (expected - 32)
     assert figures["vref"] == pytest.approx(VREF_ZERO - GAIN * residual_mv * 1e-3, abs=2e-6)
     assert figures["vref_lv"] == pytest.approx(figures["vref"] * 2 / 3, abs=2e-6)
-    # power-up: 10 us ramp, por_n 20 us after 1.5 V, four settling clocks and six decisions
+    # power-up: 10 us ramp, por_n 2.4 us after 1.53 V, four settling clocks and six decisions
     assert 100 < figures["done_us"] < 200
 
 

@@ -6,13 +6,13 @@
 `timescale 1ns / 1ps
 module bgr_top #(
     parameter real OFFSET_MV = 0.0,        // untrimmed input offset, at mid code
-    parameter real LSB_MV = 0.415,         // trim step at the input
-    parameter real OFFSET_GAIN = 12.4,     // -dVREF/dVos, closed loop
-    parameter real VREF_ZERO = 1.2368,     // VREF with no offset left
+    parameter real LSB_MV = 0.414,         // trim step at the input
+    parameter real OFFSET_GAIN = 12.42,    // -dVREF/dVos, closed loop
+    parameter real VREF_ZERO = 1.2395,     // VREF with no offset left
     parameter real LV_RATIO = 2.0 / 3.0,
-    parameter real SUPPLY_RELEASE = 1.5,   // V, rising
-    parameter real SUPPLY_RESET = 1.3,     // V, falling
-    parameter real POR_DELAY_NS = 20000.0
+    parameter real SUPPLY_RELEASE = 1.53,  // V, rising
+    parameter real SUPPLY_RESET = 1.26,    // V, falling
+    parameter real POR_DELAY_NS = 2400.0
 ) (
     input  real  vdd,
     input  real  vss,
