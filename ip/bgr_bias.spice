@@ -31,7 +31,7 @@ XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17.5 units, 4.4 uA at tt: 3.14 uA for the core and 1.2 uA for bgr_lvout's divider, which
+* 17.5 units, 4.4 uA at tt: 3.2 uA for the core and 1.2 uA for bgr_lvout's divider, which
 * stays on VREF during cal
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
@@ -109,4 +109,10 @@ Cwn ns vss 5f
 Cwt ibias_tail vss 10f
 Cwo ibias_out vss 10f
 Cwd idac vss 10f
+
+* wire estimate, flat loop and its watch line
+Cwfg fg vss 10f
+Cwfa fa vss 5f
+Cwfb fb vss 5f
+Cwfk flat_ok vss 10f
 .ends bgr_bias

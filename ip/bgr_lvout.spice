@@ -103,4 +103,11 @@ XCR9 vref_lv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XPG og lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD vref_lv lv_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak, to slow the output's fall, which pulls on the pair's gates
+
+* wire estimate, the OTA's nodes and the output line to the converter
+Cwog og vss 5f
+Cwpa pa vss 5f
+Cwpb pb vss 5f
+Cwnb nb vss 5f
+Cwlv vref_lv vss 20f
 .ends bgr_lvout
