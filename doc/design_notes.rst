@@ -337,3 +337,28 @@ The bandgap loop's phase margin fell from 85.6 to 77.2 degrees at tt and its gai
 31 to 20.5 dB (``loop`` bench, whole run on commit 3119845), with the 2:16 core, its larger
 wire estimates and the low-voltage output's divider on VREF. The row's 55 degrees still holds
 with 22 degrees to spare.
+
+Sampled load at the hot crossings
+---------------------------------
+
+At two crossings the low-voltage output's error at the end of a 2 pF connection misses its
+0.1 % row: 0.142 % with slow devices at 85 C and low resistors, 0.109 % with fast devices at
+85 C and high resistors (``lvout`` bench, crossing runs on commit c091cd8). The waveform after
+each kick overshoots by about 20 mV and then settles on a slow tail, the doublet of the zero
+at the dominant node and the closed-loop pole near it, and the end of the connection falls on
+that tail. We tried six cuts at the two crossings, the three corners and one or more other
+crossings (scratch copies, not kept):
+
+- follower sink at 6 uA instead of 4 uA: 0.103 % and 0.022 % at the two crossings, 0.058 % at
+  tt;
+- two resistor segments at the dominant node instead of three: 0.38 % and 0.28 %;
+- 6 uA and 4.05 pF at the dominant node: 0.140 % and 0.068 %;
+- 6 uA and 2.45 pF: 0.082 % or less at the three corners and all seven crossings, buffer phase
+  margin 58.8 degrees or more;
+- 2.45 pF at 4 uA: 0.19 % at ff_hot_reshigh and 0.186 % at ss_cold, phase margin down to 51.9
+  degrees;
+- 1.8 pF at 4 uA: 0.22 to 0.52 %.
+
+Only the fourth meets the row everywhere, and it takes the buffer to 7.5 uA against its own
+6 uA row (``lvout_on_current``), which we don't raise. The landed cut stays, and the two
+crossings are on ``signoff/pending``.
