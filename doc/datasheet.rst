@@ -439,7 +439,10 @@ calibration, so the calibration sees the same output current as the closed loop.
 
 The error at the end of a connection is read at a point of a damped ring. Between 0.8 and
 0.97 us into each connection the error reaches 0.28 % at ff_hot, so a converter that samples
-for less than 1 us sees more than the row.
+for less than 1 us sees more than the row. At two crossings outside the sign-off corners (85 C
+with slow devices and low resistors, or fast devices and high resistors) the error at the end of
+the connection is 0.142 % and 0.109 % (``doc/crossings.rst``), which is listed on
+``signoff/pending``.
 
 .. image:: lvout_kick.png
 
