@@ -23,10 +23,12 @@ output at 2/3 of VREF (vref_lv, 0.82 V) drives the converter. Supply 1.71 to 1.8
 
 ## Results
 
-From `signoff run signoff/bandgap.toml` on commit 3119845 (2026-12-25), with the drawn op-amp
-extracted. The verdict is SIGNOFF OPEN: every binding row is met at every corner, and the two
+From `signoff run signoff/bandgap.toml` in CI on commit 2140414 (2026-12-25), with the drawn
+op-amp extracted. The verdict is SIGNOFF OPEN: every binding row is met at every corner, and the two
 failing items are listed on `signoff/pending` (a test case of the calib bench that expects a
-dead start, and the flat current's drift). The full table is below.
+dead start, and the flat current's drift). The pending list also holds the curvature
+correction, which is not built, and the sampled-load error at two hot crossings. The full table
+is below.
 
 | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -40,7 +42,7 @@ dead start, and the flat current's drift). The full table is below.
 | supply current at 1.8 V, 27 C (uA) | 40 | 28.5, 36.0 with vref_lv on and loaded | | | extracted op-amp |
 | calibrated VREF 3-sigma, 1000 draws (%) | 0.5 (stretch) | 0.40 | 0.39 | 0.46 | model |
 | model against transistors (mV) | 1.5 | 0.45 | 0.44 | 0.40 | model and extracted op-amp |
-| vref_lv at the end of a 2 pF sample, 2 uA load (%) | 0.1 (own) | 0.019 | 0.050 | 0.087 | schematic |
+| vref_lv at the end of a 2 pF sample, 2 uA load (%) | 0.1 (own) | 0.021 | 0.054 | 0.090 | schematic |
 
 ## Use
 
@@ -88,8 +90,8 @@ VA - VB in the closed loop, and the noise figure is an estimate integrated from 
 | VREF box-method TC over 0 to 85 C, nominal devices | at most 60 | 12.919 | ppm/C | ss_cold temp=27 | 12.358 | 12.919 | extracted op-amp | met |
 | VREF box-method TC over 0 to 85 C, worst of 20 mismatch seeds | at most 100 | 37.001 | ppm/C | tt sample 11 | 10.514 | 37.001 | extracted op-amp | met (stretch) |
 | bandgap loop phase margin, 2 pF on VREF | at least 55 | 77.15 | deg | ss_cold | 77.15 | 77.42 | extracted op-amp | met |
-| VREF supply rejection at 1 kHz | at least 40 | 48.111 | dB | ss_cold | 48.111 | 52.264 | extracted op-amp | met |
-| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 96.19 | us | ss_cold | 95.298 | 96.19 | extracted op-amp | met |
+| VREF supply rejection at 1 kHz | at least 40 | 48.108 | dB | ss_cold | 48.108 | 52.261 | extracted op-amp | met |
+| calibration done and VREF within 1 percent, time after the supply ramp | at most 200 | 96.194 | us | ss_cold | 95.299 | 96.194 | extracted op-amp | met |
 | supply current after calibration, 1.8 V and 27 C | at most 40 | 28.46 | uA | tt | 28.46 | 28.46 | extracted op-amp | met |
 | model against transistors, worst VREF difference over 0 to 85 C | at most 1.5 | 0.44785 | mV | tt | 0.40152 | 0.44785 | model and extracted op-amp | met |
 | calibrated VREF 3-sigma from the model, mismatch only, 1000 draws | at most 0.5 | 0.46379 | % | ff_hot | 0.39166 | 0.46379 | model | met (stretch) |
@@ -99,7 +101,7 @@ VA - VB in the closed loop, and the noise figure is an estimate integrated from 
 | worst setup slack, slow and fast corners, 5 percent derate | at least 0 | 4998.9 | ns | tt | 4998.9 | 4998.9 | stock flow | met |
 | worst hold slack, slow and fast corners, 5 percent derate | at least 0 | 0.3107 | ns | tt | 0.3107 | 0.3107 | stock flow | met |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | stock flow | met |
-| cal held low, codes 31 and 32: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.3431 | us | ss_cold code=31 | 0.48905 | 3.3431 | extracted op-amp | met |
+| cal held low, codes 31 and 32: VREF within 1 percent after the ramp, through bgr_startup alone | at most 200 | 3.2281 | us | ss_cold code=31 | 0.4097 | 3.2281 | extracted op-amp | met |
 | cal held low, codes 31 and 32: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt code=31 | 1 | 1 | extracted op-amp | met |
 | power-up with the logic: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | extracted op-amp | met |
 | lowest VREF in the 10 us after the loop closes, above the start-up release level | at least 0.9 | 1.1187 | V | ss_cold | 1.1187 | 1.152 | extracted op-amp | met |
@@ -131,21 +133,25 @@ VA - VB in the closed loop, and the noise figure is an estimate integrated from 
 | vref_lv, buffer on and unloaded, VREF at 1.235 V | at most 1 | 0.82318 | V | ff_hot | 0.8231 | 0.82318 | schematic | met |
 | vref_lv against 2/3 of VREF, buffer on and unloaded, nominal devices | at least -0.5, at most 0.5 | -0.019564 | % | ss_cold | -0.019564 | -0.0083406 | schematic | met |
 | whole circuit, calibrated: vref_lv against 2/3 of VREF with the 2 uA load, nominal devices | at least -0.5, at most 0.5 | -0.019854 | % | ss_cold | -0.019854 | -0.0095222 | extracted op-amp | met |
-| vref_lv at the end of each 1 us connection of 2 pF (from vss, every 10 us), 2 uA load, against the unloaded level, worst of connections 4 to 10 | at most 0.1 | 0.087441 | % | ff_hot | 0.019013 | 0.087441 | schematic | met |
-| whole circuit, calibrated: vref_lv 30 us after lv_en rises, against its settled level | at most 1 | 3.4332e-05 | % | tt | 3.2404e-05 | 3.4332e-05 | extracted op-amp | met |
-| buffer loop phase margin with the 20 pF reservoir and 2 pF sampling capacitor, with and without the 2 uA load | at least 55 | 64.59 | deg | ff_hot | 64.59 | 77.4 | schematic | met |
+| vref_lv at the end of each 1 us connection of 2 pF (from vss, every 10 us), 2 uA load, against the unloaded level, worst of connections 4 to 10 | at most 0.1 | 0.090092 | % | ff_hot | 0.020722 | 0.090092 | schematic | met |
+| whole circuit, calibrated: vref_lv 30 us after lv_en rises, against its settled level | at most 1 | 3.4331e-05 | % | tt | 3.2404e-05 | 3.4331e-05 | extracted op-amp | met |
+| buffer loop phase margin with the 20 pF reservoir and 2 pF sampling capacitor, with and without the 2 uA load | at least 55 | 64.4 | deg | ff_hot | 64.4 | 77.19 | schematic | met |
 | buffer DC loop gain, with and without the 2 uA load | at least 60 | 66.34 | dB | ss_cold | 66.34 | 71.6 | schematic | met |
-| whole circuit, calibrated: peak VREF excursion when lv_en rises or falls, 0.1 percent of VREF | at most 1.2 | 0.78943 | mV | ff_hot | 0.57244 | 0.78943 | extracted op-amp | met |
-| whole circuit, calibrated: VREF excursion left 10 to 20 us after lv_en rises or falls, 0.02 percent of VREF | at most 0.25 | 0.036509 | mV | ss_cold | 0.0074466 | 0.036509 | extracted op-amp | met |
+| whole circuit, calibrated: peak VREF excursion when lv_en rises or falls, 0.1 percent of VREF | at most 1.2 | 0.78769 | mV | ff_hot | 0.56906 | 0.78769 | extracted op-amp | met |
+| whole circuit, calibrated: VREF excursion left 10 to 20 us after lv_en rises or falls, 0.02 percent of VREF | at most 0.25 | 0.036522 | mV | ss_cold | 0.0074475 | 0.036522 | extracted op-amp | met |
 | whole circuit, calibrated: supply current with lv_en high and the 2 uA load on vref_lv, 1.8 V and 27 C | at most 40 | 36.034 | uA | tt | 36.034 | 36.034 | extracted op-amp | met |
 | bgr_lvout supply current with lv_en high and no load | at most 6 | 5.5338 | uA | ff_hot | 5.4839 | 5.5338 | schematic | met |
 | bgr_lvout supply current with lv_en low, leakage only | at most 0.05 | 0.006403 | uA | ff_hot | 5.5673e-05 | 0.006403 | schematic | met |
-| whole circuit, calibrated: vref_lv at the end of connections 2 to 5 of 2 pF (from vss, every 10 us), against its level before sampling with the 2 uA load | at most 0.1 | 0.053922 | % | ss_cold | 0.018095 | 0.053922 | extracted op-amp | met |
-| flat-current loop phase margin, double injection at its gate line | at least 55 | 60.32 | deg | ss_cold | 60.32 | 62.61 | schematic | met |
+| whole circuit, calibrated: vref_lv at the end of connections 2 to 5 of 2 pF (from vss, every 10 us), against its level before sampling with the 2 uA load | at most 0.1 | 0.0547 | % | ss_cold | 0.019731 | 0.0547 | extracted op-amp | met |
+| flat-current loop phase margin, double injection at its gate line | at least 55 | 60.21 | deg | ss_cold | 60.21 | 62.49 | schematic | met |
 | flat current into the trim DAC, box drift over 0 to 85 C | at most 20 | 36.422 | ppm/C | tt | 36.118 | 36.422 | schematic | missed |
 | flat loop's gate line pinned to the supply: rising edges of por_n, none | at least 0, at most 0 | 0 |  | tt | 0 | 0 | schematic | met |
 | flat loop live, same power-up: rising edges of por_n, exactly one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | schematic | met |
 | flat loop opened at its gate line: least fa - fb between the start-up's release and the operating point | at least 10 | 27.14 | mV | ss_cold | 27.14 | 27.75 | schematic | met |
+| op-amp input offset at 0 C, calibrated at 27 C with the code held, signed, 20 mismatch seeds | at least -0.5, at most 0.5 | 0.24885 | mV | tt sample 7 | -0.2313 | 0.24885 | extracted op-amp | met |
+| op-amp input offset at 85 C, calibrated at 27 C with the code held, signed, 20 mismatch seeds | at least -0.5, at most 0.5 | 0.28441 | mV | tt sample 7 | -0.16593 | 0.28441 | extracted op-amp | met |
+| op-amp input offset at 0 C, calibrated at 27 C with the code held, signed, 5 seeds at slow and fast | at least -0.5, at most 0.5 | -0.29284 | mV | ff_hot sample 1 | -0.29284 | 0.1659 | extracted op-amp | met |
+| op-amp input offset at 85 C, calibrated at 27 C with the code held, signed, 5 seeds at slow and fast | at least -0.5, at most 0.5 | 0.29696 | mV | ss_cold sample 1 | -0.14992 | 0.29696 | extracted op-amp | met |
 
 The drawn op-amp, `signoff run signoff/opamp.toml` on the same commit: SIGNOFF PASS, zero DRC
 errors in KLayout and in Magic's full rules, LVS match, 164 x 154 um (25,229 um2), and its own
