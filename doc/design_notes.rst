@@ -362,3 +362,11 @@ crossings (scratch copies, not kept):
 Only the fourth meets the row everywhere, and it takes the buffer to 7.5 uA against its own
 6 uA row (``lvout_on_current``), which we don't raise. The landed cut stays, and the two
 crossings are on ``signoff/pending``.
+
+Operating points of the op-amp block run
+----------------------------------------
+
+In the model bench's op-amp block run, the operating points after the first temperature only
+converged with ngspice's true gmin stepping, and the bench checks that none of them fell back
+to a transient. The ``bias`` bench read idac 6 % high with cal high at the default reltol; at
+reltol 1e-6 the two cal states agree within 1.4 %, and the bench now runs at that tolerance.
