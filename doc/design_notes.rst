@@ -368,5 +368,7 @@ Operating points of the op-amp block run
 
 In the model bench's op-amp block run, the operating points after the first temperature only
 converged with ngspice's true gmin stepping, and the bench checks that none of them fell back
-to a transient. The ``bias`` bench read idac 6 % high with cal high at the default reltol; at
-reltol 1e-6 the two cal states agree within 1.4 %, and the bench now runs at that tolerance.
+to a transient. The ``bias`` bench, at the configuration's reltol of 1e-4, reads idac 6 %
+higher with cal high than with cal low, while a scratch run of the same deck at reltol 1e-6 gives
+the two within 1.4 %. No row reads that figure, so the bench stays as it is, and its idac figure
+is good to a few percent only.
