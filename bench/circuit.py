@@ -240,15 +240,17 @@ def sweep_points(text):
 
 # loop gain by double injection
 
-def loop_gain(folder):
-    """Return ratio T from the two injections at the same break."""
-    voltage = measure.read_wrdata(folder / "loop_voltage.dat", ["amp_out", "vref"])
-    current = measure.read_wrdata(folder / "loop_current.dat", ["ivinj"])
+def loop_gain(folder, name="loop", nodes=("amp_out", "vref")):
+    """Return ratio T from the two injections at the same break: NAME_voltage.dat holds the
+    driving and the driven side of the voltage source, NAME_current.dat its current."""
+    driver, load = nodes
+    voltage = measure.read_wrdata(folder / f"{name}_voltage.dat", [driver, load])
+    current = measure.read_wrdata(folder / f"{name}_current.dat", ["ivinj"])
     freq = voltage["scale"].real
     if freq.shape != current["scale"].shape or not (freq == current["scale"].real).all():
-        raise measure.MeasureError("the two injections have different frequency points")
-    # Vinj runs from vref to amp_out, so i(vinj) flows from the load side into the op-amp
-    # and the op-amp's output current towards the load is -i(vinj).
-    tv = -voltage["amp_out"] / voltage["vref"]
+        raise measure.MeasureError(f"{name}: the two injections have different frequency points")
+    # Vinj runs from the load side to the driver, so i(vinj) flows from the load into the
+    # driver and the driver's output current towards the load is -i(vinj).
+    tv = -voltage[driver] / voltage[load]
     ti = current["ivinj"] / (1 - current["ivinj"])
     return freq, measure.double_injection(tv, ti), tv
