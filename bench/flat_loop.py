@@ -50,20 +50,26 @@ def broken_bias(netlist_text):
                      + [".ends bgr_bias_break"])
 
 
-def loop_lines(setup, copy):
-    vdd = setup["vdd"]
+def block_lines(title, setup, copy):
+    """The broken bias block with the op-amp's bias loads and the DAC's reference diode,
+    idac through an ammeter."""
     return [
-        "flat-current loop gain, double injection",
+        title,
         f".include {setup['header']}",
         f".include {setup['netlist']}",
         f".include {copy}",
-        f"Vsup vdd 0 {vdd}",
+        f"Vsup vdd 0 {setup['vdd']}",
         "Xbias vdd 0 kick 0 tail out dac 0 flat_ok fg_drive fg bgr_bias_break",
         "Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Vdac dac dac_d 0",
         "Xdac dac_d dac_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58"
         " ps=4.58",
+    ]
+
+
+def loop_lines(setup, copy):
+    return block_lines("flat-current loop gain, double injection", setup, copy) + [
         "",
         "* loop break: series source for the voltage injection, shunt source for the current",
         "Vinj fg fg_drive dc 0 ac 1",
@@ -92,16 +98,8 @@ def loop_lines(setup, copy):
 def open_lines(setup, copy):
     """Gate line driven from a source, the amplifier's output on a resistor to ground."""
     vdd = setup["vdd"]
-    lines = [
-        "flat-current network against its gate line, amplifier out of the loop",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {copy}",
-        f"Vsup vdd 0 {vdd}",
-        "Xbias vdd 0 kick 0 tail out dac 0 flat_ok fg_drive fg bgr_bias_break",
-        "Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xdac dac dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    lines = block_lines("flat-current network against its gate line, amplifier out of the loop",
+                        setup, copy) + [
         f"Vfg fg 0 {vdd}",
         "Rdrive fg_drive 0 1G",
         ".control",
