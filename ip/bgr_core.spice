@@ -1,7 +1,7 @@
 * bgr_core: Kuijk bandgap core, pnp 2:16 common centroid, res_high_po unit segments
 .subckt bgr_core vref va vb vss
 
-* Unit segment res_high_po w=2.85 l=291 (33.5 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
 * Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
 * of the calibrated spread is a quarter of that segment's.
 
