@@ -243,7 +243,7 @@ model at ff_hot (block runs of that corner, 4000 draws, a script we don't keep) 
 for quantisation, 0.27 % for the resistors, 0.36 % for the pnp IS and 0.13 % for the pnp BF.
 The IS term is large at 85 C because the kit draws IS and XTI of a unit as one number, so an
 IS error grows away from the model's 30 C, and Q1 was a single unit. Four times the resistor
-area alone brought ff_hot to 0.62 %. The core now has sixteen times the area (w=2.85 l=291
+area alone brought ff_hot to 0.62 % (model bench, ff_hot, commit 77dd21c). The core now has sixteen times the area (w=2.85 l=291
 units) and Q1 as two units against sixteen, still 1:8, which halves the variance of the pnp
 term. Q1's lower current density lowers VBE1 by VT ln 2 and steepens it, so R2 carries a short
 segment (l=111, about 0.38 of a unit) that restores the balance of the linear terms. The model
@@ -277,7 +277,7 @@ Model offset sigma counted one finger
 
 The model's op-amp offset sigma was 3.04 mV because it took the area of one 5 x 2 um finger of
 the input pair instead of the side's four (``mult=4``). Summing w l mult over each side's
-devices, found by their nets in the op-amp block run, gives 1.59 mV (model bench at tt). The
+devices, found by their nets in the op-amp block run, gives 1.59 mV (model bench at tt, commit bb6ed7e). The
 spread hardly moved, because the search removes that offset and leaves quantisation. The
 extracted op-amp renames its devices, so the bench finds them by their nets, and ngspice's
 ``[id]`` and ``[gm]`` already include ``m``.
@@ -289,14 +289,16 @@ The model bench now runs the op-amp with its DAC and the bias block alone at the
 with VB servoed until the output sits at the model's VREF and the core's current drawn from
 it. Its VA - VB matched the whole loop's to under 1 uV at every corner until the low-voltage
 output was added to bgr_top. Its divider draws 1.2 uA from VREF, the block run did not carry
-it, and the difference grew to 49 uV (tt). The block run now places bgr_lvout as bgr_top does
+it, and the difference grew to 49 uV (model bench at tt on commit fe4b782, before the fix). The block run now places bgr_lvout as bgr_top does
 (lv_en low), and row ``model_block_offset`` reads 0.65 to 0.80 uV (whole run on commit
 3119845).
 
 Low-voltage output buffer
 -------------------------
 
-Five cuts of bgr_lvout failed before the one that landed (``lvout`` and ``lvout_top`` benches):
+Five cuts of bgr_lvout failed before the one that landed (``lvout`` and ``lvout_top`` benches
+during the block's bring-up, commits bf274c8 to 75df5c2, the op-amp extracted in the whole
+circuit, everything else schematic; the last figure is from the whole run on commit 3119845):
 
 - A two-stage Miller amplifier with a pfet output left 1.2 % at the end of a 2 pF connection,
   because a pfet's gm/ID tops out near 18. An nfet follower in weak inversion, whose output
@@ -315,20 +317,22 @@ Flat current
 ------------
 
 With equal VBE resistors the flat loop also balances with both pnps off, at any current. One
-calib draw sat there at 50 C (a 55 ppm/C outlier) and a dac_loop draw had its mid code 0.7 LSB
+calib draw sat there at 50 C (a 55 ppm/C outlier, runs during the block's bring-up, commits
+3d6f856 to d0f2e64) and a dac_loop draw had its mid code 0.7 LSB
 off. Branch A's resistor is now 10 % above branch B's, so that state leaves fa - fb at 27 mV or
 more, and ``flat_loop`` checks the margin (row ``flat_unbalance``). The first loop break of
 that bench moved only the amplifier's nfet drain and read a gain of 0.95, because every device
 with its drain on the gate line must sit on the driver's side of the break.
 
-The flat current itself drifts by 36 ppm/C over 0 to 85 C, against the 20 ppm/C aimed at. The
+The flat current itself drifts by 36 ppm/C over 0 to 85 C (``flat`` bench, schematic, whole run
+on commit 3119845), against the 20 ppm/C aimed at. The
 drift is the bow alone (a relative curvature of -3.3e-6 per C squared with the linear part tuned
 out), from the pnp's VBE and the resistor's second-order TC. A ΔVBE/R plus VBE/R sum with its
 PTAT share tuned gave 35.6 ppm/C, a curvature leg VT ln(Iq/Ic)/Rc into a pnp on a flat copy made
 the bow worse at a fixed PTAT share, and the same leg with the share retuned gave 35.1 to
 36.5 ppm/C. The row stays on ``signoff/pending``. The trim step then follows the resistors
 within 36 ppm/C, against the 3000 ppm/C of n VT, which is what the worst-seed TC needed
-(37 ppm/C over 20 seeds, was 83).
+(37 ppm/C over 20 seeds in the whole run on commit 3119845, was 83 on 62edc4d).
 
 Loop margin with the new core and output
 ----------------------------------------
@@ -367,8 +371,28 @@ Operating points of the op-amp block run
 ----------------------------------------
 
 In the model bench's op-amp block run, the operating points after the first temperature only
-converged with ngspice's true gmin stepping, and the bench checks that none of them fell back
-to a transient. The ``bias`` bench, at the configuration's reltol of 1e-4, reads idac 6 %
-higher with cal high than with cal low, while a scratch run of the same deck at reltol 1e-6 gives
+converged with ngspice's true gmin stepping. In the logs read (commit bb6ed7e, three corners)
+none fell back to a transient; the bench itself does not check for it, and relies on the
+servo's output landing on its target, which it does check. The ``bias`` bench (commit 19696e3,
+tt), at the configuration's reltol of 1e-4, reads idac 6 % higher with cal high than with cal
+low, while a scratch run of the same deck at reltol 1e-6 gives
 the two within 1.4 %. No row reads that figure, so the bench stays as it is, and its idac figure
 is good to a few percent only.
+
+A bench broken by the shared module
+-----------------------------------
+
+The flat loop bench was written against ``bench/calib.py``, whose environment and ngspice runner
+moved into ``bench/circuit.py`` while it was being built. After the merge its three runs gave no
+figure (whole run on commit 50b3e03, rows ``flat_phase_margin`` and
+``flat_unbalance`` not measured), and signoff reported it as an error, not a pass. It now
+imports ``bench/circuit.py``, as every bench does, and no bench imports another.
+
+A planted fault that no longer applied
+--------------------------------------
+
+The Q2 fault patch removed one of eight Q2 units by its line in the old core and failed to
+apply to the 2:16 core (whole run on commit 50b3e03), which signoff reports as an error of the
+fault, not as a catch. It was
+rebased to drop one of the sixteen units, and the model bench still misses ``model_agreement``
+with it, as the fault expects (whole run on commit 3119845).
