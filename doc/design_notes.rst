@@ -371,13 +371,13 @@ Operating points of the op-amp block run
 ----------------------------------------
 
 In the model bench's op-amp block run, the operating points after the first temperature only
-converged with ngspice's true gmin stepping. In the logs read (CI run on commit b062d61, three corners)
-none fell back to a transient; the bench itself does not check for it, and relies on the
-servo's output landing on its target, which it does check. The ``bias`` bench (commit 19696e3,
-tt), at the configuration's reltol of 1e-4, reads idac 6 % higher with cal high than with cal
-low, while a scratch run of the same deck at reltol 1e-6 gives
-the two within 1.4 %. No row reads that figure, so the bench stays as it is, and its idac figure
-is good to a few percent only.
+converged with ngspice's true gmin stepping. In the logs read (CI run on commit b062d61, three
+corners) none fell back to a transient; the bench itself does not check for it, and relies on
+the servo's output landing on its target, which it does check. The ``bias`` bench (commit
+19696e3, tt), at the configuration's reltol of 1e-4, reads idac 6 % higher with cal high than
+with cal low, while a scratch run of the same deck at reltol 1e-6 gives the two within 1.4 %. No
+row reads that figure, so the bench stays as it is, and its idac figure is good to a few percent
+only.
 
 A bench broken by the shared module
 -----------------------------------
