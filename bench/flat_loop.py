@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -172,5 +173,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
         sys.exit(f"flat_loop: {error}")
