@@ -1,6 +1,5 @@
 """Flat-current loop gain: double injection between the amplifier's output and the gate line fg."""
 
-import os
 import pathlib
 import re
 import subprocess
