@@ -16,7 +16,7 @@ gmid:
 	$(PYTHON) model/gmid.py
 
 # typical power-up: prints VREF and the trim code
-typical: cosim
+typical: cosim layout
 	signoff sim signoff/bandgap.toml startup --corner tt
 
 test:

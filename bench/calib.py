@@ -37,8 +37,13 @@ def held_figures(values, sweep):
     }
 
 
-# VREF = VA = VB = 0 is a DC solution of the held loop too
+# Start of the dead-start runs. With the start-up's injection on it is no DC solution of the
+# held loop: every run from it so far has landed on the live state.
 DEAD_STATE = {"vref_end": 0.0, "va_end": 0.0, "vb_end": 0.0}
+
+# injection pfet of bgr_startup, and its gate tied off for the run without injection
+INJECTION = "XMI vref engage_n vdd vdd"
+INJECTION_OFF = "XMI vref vdd vdd vdd"
 
 
 def refused(values, sweep):
@@ -62,10 +67,55 @@ def dead_start(setup):
     print(f"dead_start_refused = {refused(values, sweep)}")
 
 
+def dead_transient(setup):
+    """Code held, every node at zero and the supply up within 1 ns: where VREF ends."""
+    code, _ = circuit.calibrate(setup)
+    lines = [f"transient from zero with code {code} held"]
+    lines += circuit.circuit_lines(setup, code)
+    lines += [
+        ".param ramp=1n",
+        ".control",
+        "set num_threads=1",
+        "save v(vref) v(xdut.va) v(xdut.vb)",
+        "tran 20n 100u 0 200n uic",
+        "let vref_end = v(vref)[length(v(vref))-1]",
+        'echo "vref_end = $&vref_end"',
+        ".endc",
+        ".end",
+    ]
+    text = circuit.run_ngspice(setup["folder"], "dead_transient", lines)
+    vref = measure.read_figures(text, ["vref_end"])["vref_end"]
+    print(f"code = {code}")
+    print(f"dead_transient_vref_v = {vref:.6g}")
+
+
+def without_injection(setup):
+    """The run's netlist with bgr_startup's injection held off, as a copy in the run folder."""
+    text = pathlib.Path(setup["netlist"]).read_text()
+    if text.count(INJECTION) != 1:
+        raise measure.MeasureError(f"'{INJECTION}' found {text.count(INJECTION)} times in the netlist")
+    copy = setup["folder"] / "netlist_no_injection.spice"
+    copy.write_text(text.replace(INJECTION, INJECTION_OFF))
+    return dict(setup, netlist=str(copy))
+
+
+def dead_no_injection(setup):
+    """The held-code analyses started from the dead state, injection held off."""
+    code, _ = circuit.calibrate(setup)
+    values, sweep = circuit.held_analyses(without_injection(setup), code, DEAD_STATE)
+    print(f"code = {code}")
+    print(f"dead_no_injection_trimmed_vref_v = {values['trimmed_vref']:.6g}")
+    print(f"dead_no_injection_refused = {refused(values, sweep)}")
+
+
+RUNS = {"dead_start": dead_start, "dead_transient": dead_transient,
+        "dead_no_injection": dead_no_injection}
+
+
 def main(arguments):
     setup = circuit.environment()
-    if arguments == ["dead_start"]:
-        dead_start(setup)
+    if len(arguments) == 1 and arguments[0] in RUNS:
+        RUNS[arguments[0]](setup)
         return
     if arguments:
         raise measure.MeasureError(f"unknown arguments {arguments}")

@@ -88,7 +88,7 @@ def finite(values, what):
 # operating point checks
 
 def check_vref(vref, window=VREF_WINDOW):
-    """A dead or stalled loop is a valid DC solution too, so every figure taken at an
+    """A dead or stalled loop would give VA - VB near zero too, so every figure taken at an
     operating point is refused unless VREF lies in the window of the vref row."""
     vref = float(vref)
     if not math.isfinite(vref) or not window[0] <= vref <= window[1]:

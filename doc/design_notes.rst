@@ -234,6 +234,24 @@ dead DC solution. The case's expectation fails, so it stays in as a listed miss 
 ``signoff/pending``, and the refusal itself is tested on constructed logs of a dead and a
 stalled loop.
 
+We then tried three times to reach a dead state, with ``bench/dead_start.toml`` (runs of
+2026-12-25 on the tree of commit 349b8ba with the bench added, drawn op-amp extracted):
+
+1. Held-code operating points from VREF = VA = VB = 0 at every sign-off corner,
+   ``signoff sim bench/dead_start.toml dead_start --corner CORNER``. VREF came out at 1.2376,
+   1.2374 and 1.2357 V at tt, ss_cold and ff_hot (code 31), so nothing was refused.
+2. A transient from every node at zero (``uic``) with the code held and the supply up within
+   1 ns, ``signoff sim bench/dead_start.toml dead_transient --corner CORNER``. VREF ends at
+   1.2376, 1.2374 and 1.2357 V, because the injection starts the loop.
+3. The held-code operating points from zero with the injection held off in a copy of the
+   netlist (XMI's gate on vdd), ``signoff sim bench/dead_start.toml dead_no_injection
+   --corner tt``. The sweep lands on the dead state at 10, 30 and 70 C (VREF about 20 uV),
+   and the figures are refused (``dead_no_injection_refused = 1``).
+
+So the dead state exists only without the start-up's injection, which the circuit always has.
+The row ``calib_dead_start_refused`` stays on ``signoff/pending`` as a miss and carries these
+three records as ``out_of_reach``.
+
 Spread at the hot corner
 ------------------------
 
