@@ -478,6 +478,7 @@ bench at tt with extra capacitance on VREF (``--at cextra=``, commit 3119845) gi
      - 245
 
 About 50 pF in all keeps the margin above the 55 degrees of the specification at tt.
+
 Layout
 ------
 

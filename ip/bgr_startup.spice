@@ -15,7 +15,8 @@ XMNB bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 XMNS foot bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Release needs the multiplier running. Early in the ramp vdd - |Vtp| is small and the detector
 * alone would release at 0.5 V with the bias still off, so the hold source would not carry vref on.
-* The half-unit copy (about 0.13 uA) is the whole idle current.
+* The half-unit copy (about 0.13 uA) feeds the foot. With the supply detector's divider and
+* its quarter-unit stack the idle current is 0.26 to 0.39 uA (startup_block, ss_cold to ff_hot).
 
 * digital levels
 Xinv1 sense vss vss vdd vdd engage_n sky130_fd_sc_hd__inv_1
