@@ -4,8 +4,17 @@ module bgr_cal_cosim (
     output logic [7:0] outputs
 );
 
+  logic clock;
+
+  // Every input of the compiled model starts at 0, and ngspice's shim passes only changes, so
+  // an rst_n that is low from time zero has no falling edge and the asynchronous reset never
+  // fires. We hold the core's clock high while rst_n is low. The first evaluation then sees a
+  // rising clock edge in reset, as does any later fall of rst_n, and the core loads its reset
+  // state on the level as silicon does.
+  assign clock = inputs[2] | ~inputs[1];
+
   bgr_cal calibration (
-      .clk  (inputs[2]),
+      .clk  (clock),
       .rst_n(inputs[1]),
       .cmp  (inputs[0]),
       .cal  (outputs[7]),
