@@ -7,6 +7,7 @@ module bgr_cal_tb;
   localparam real ComparatorDelay = 1000.0;
   localparam int DecisionEdge = 10;
   localparam int HoldCycles = 20;
+  localparam real ClockWait = 20000.0;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -24,7 +25,9 @@ module bgr_cal_tb;
       .done (done)
   );
 
-  always #(HalfPeriod) clk = ~clk;
+  // The clock stays low until the first case starts it
+  logic clock_running = 1'b0;
+  always #(HalfPeriod) clk = clock_running & ~clk;
 
   int errors = 0;
   int checks = 0;
@@ -57,7 +60,6 @@ module bgr_cal_tb;
   assign cmp = cal ? comparator_settled : scramble;
 
   // Edge bookkeeping
-  realtime release_time;
   realtime done_rise_time;
   realtime cal_fall_time;
   int done_rises = 0;
@@ -91,12 +93,18 @@ module bgr_cal_tb;
     check_reset_state({label, ", in reset"});
     @(posedge clk);
     rst_n <= 1'b1;
-    release_time = $realtime;
+    search(label, code);
+  endtask
+
+  // Search from release: done at the tenth rising edge, then the code held
+  task automatic search(input string label, output logic [5:0] code);
+    realtime decision_time;
     done_rises = 0;
     cal_falls = 0;
 
     for (int edge_count = 1; edge_count <= DecisionEdge; edge_count++) begin
       @(posedge clk);
+      decision_time = $realtime;
       #1;
       if (edge_count < DecisionEdge)
         check(cal === 1'b1 && done === 1'b0,
@@ -108,9 +116,9 @@ module bgr_cal_tb;
                         edge_count));
     end
 
-    check(done_rises == 1 && done_rise_time - release_time == 100000.0,
-          $sformatf("%s: done rose %0d times, %0.3f us after release, expected once at 100 us",
-                    label, done_rises, (done_rise_time - release_time) / 1000.0));
+    check(done_rises == 1 && done_rise_time == decision_time,
+          $sformatf("%s: done rose %0d times, at %0t, expected once at edge %0d (%0t)", label,
+                    done_rises, done_rise_time, DecisionEdge, decision_time));
     check(cal_falls == 1 && cal_fall_time == done_rise_time,
           $sformatf("%s: cal fell %0d times, at %0t, done rose at %0t", label, cal_falls,
                     cal_fall_time, done_rise_time));
@@ -136,6 +144,27 @@ module bgr_cal_tb;
                     residual_lsb));
   endtask
 
+  // rst_n low from time zero and released with the clock stopped, as a system whose clock
+  // comes up late gives it. The search must still start from mid code and reach the top half.
+  task automatic check_late_clock(input real offset_lsb, input logic [5:0] expected);
+    logic [5:0] code;
+    real residual_lsb;
+    string label;
+    label = $sformatf("clock after release, offset %0.2f LSB", offset_lsb);
+    offset = 2.0 * offset_lsb;
+
+    #(ClockWait);
+    rst_n = 1'b1;
+    #(ClockWait);
+    check_reset_state({label, ", released, clock stopped"});
+    clock_running = 1'b1;
+    search(label, code);
+    residual_lsb = (correction(code, 1'b0) - offset) / 2.0;
+    check(code === expected && residual_lsb <= 0.5 + 1e-9 && residual_lsb >= -0.5 - 1e-9,
+          $sformatf("%s: code %0d leaves %0.4f LSB, expected %0d", label, code, residual_lsb,
+                    expected));
+  endtask
+
   task automatic check_saturation(input real offset_lsb, input logic [5:0] expected);
     logic [5:0] code;
     calibrate(offset_lsb, code);
@@ -148,10 +177,11 @@ module bgr_cal_tb;
 
     $timeformat(-6, 3, " us", 0);
 
-    // Reset state before any clock
+    // Reset state before any clock, then the first search with the clock started late
     rst_n = 1'b0;
     #1;
     check_reset_state("power-up reset");
+    check_late_clock(9.6, 6'd41);
 
     // Offset sweep
     for (int hundredths = -3100; hundredths <= 3100; hundredths++)
