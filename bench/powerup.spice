@@ -20,11 +20,11 @@ Rlvload vref_lv 0 410k
 * 2 pF MIM load on VREF
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* 100 kHz clock, 20 ns edges, first edge halfway up the ramp
-* The logic's RTL starts with rst_n low but sees no falling edge, so its asynchronous reset acts
-* only at a clock edge while por_n is low. A clock that waited until after release, as a fixed
-* 5 us delay does with a 1 us ramp, left the SAR unreset at code 0.
-Vclk clksrc 0 pulse(0 {vdd} {ramp/2} 20n 20n 4.98u 10u)
+* 100 kHz clock, 20 ns edges, first edge halfway up the ramp and clock_delay later (0 unless
+* the deck sets it after the include). The logic resets on the level of por_n, so the clock may
+* start before or after release.
+.param clock_delay=0
+Vclk clksrc 0 pulse(0 {vdd} {ramp/2+clock_delay} 20n 20n 4.98u 10u)
 Rclk clksrc clk 1k
 Cclk clk 0 5f
 

@@ -118,3 +118,73 @@ def test_garbled_or_missing_record_fails():
         ramps.ramp_state(CASES / "ramp_short.dat", VDD)
     with pytest.raises(MeasureError):
         ramps.ramp_state(CASES / "no_such_ramp.dat", VDD)
+
+
+def late_states(reference_code=33, late_code=33, por_release=9.5e-6):
+    found = {"code": reference_code, "vos_residual_mv": 0.15, "vref_v": 1.236, "por_edges": 1,
+             "por_release_s": 9.6e-6}
+    late = {"code": late_code, "vos_residual_mv": 0.26, "vref_v": 1.238, "por_edges": 1,
+            "por_release_s": por_release}
+    return {"10us": found, "late": late}
+
+
+def test_first_clock_edge_follows_the_deck():
+    assert ramps.first_clock_edge(10e-6, 40e-6) == pytest.approx(45.01e-6, abs=1e-12)
+    assert ramps.first_clock_edge(10e-6, 0.0) == pytest.approx(5.01e-6, abs=1e-12)
+
+
+def test_late_clock_figures_known_answer():
+    figures = ramps.late_clock_figures(late_states(), 45.01e-6)
+    assert figures["code_10us"] == 33
+    assert figures["code_late"] == 33
+    assert figures["code_step_late"] == 0
+    assert figures["vos_residual_late_mv"] == 0.26
+    assert figures["vref_late_v"] == 1.238
+    assert figures["por_edges_late"] == 1
+    assert figures["clock_wait_us"] == pytest.approx(35.51, abs=1e-9)
+
+
+def test_late_clock_step_is_a_distance_either_way():
+    assert ramps.late_clock_figures(late_states(35, 31), 45e-6)["code_step_late"] == 4
+    assert ramps.late_clock_figures(late_states(31, 35), 45e-6)["code_step_late"] == 4
+
+
+def test_late_clock_figures_refuse_a_clock_that_did_not_wait():
+    # first edge 15 us after por_n rose, and one that came before it
+    with pytest.raises(MeasureError, match="after por_n rose"):
+        ramps.late_clock_figures(late_states(por_release=30e-6), 45e-6)
+    with pytest.raises(MeasureError, match="after por_n rose"):
+        ramps.late_clock_figures(late_states(por_release=50e-6), 45e-6)
+
+
+def test_late_clock_figures_missing_run_or_release_fails():
+    partial = late_states()
+    del partial["late"]
+    with pytest.raises(MeasureError, match="late"):
+        ramps.late_clock_figures(partial, 45e-6)
+    with pytest.raises(MeasureError, match="never rose"):
+        ramps.late_clock_figures(late_states(por_release=None), 45e-6)
+
+
+def test_end_state_gives_the_release_time():
+    state = ramps.end_state(ramp_record(), VDD)
+    assert state["por_release_s"] == pytest.approx(12e-6, abs=25e-9)
+    data = ramp_record()
+    data["por_n"] = np.zeros_like(data["scale"])
+    state = ramps.end_state(data, VDD)
+    assert state["por_edges"] == 0
+    assert state["por_release_s"] is None
+
+
+def test_late_clock_deck_differs_only_in_the_clock(monkeypatch):
+    monkeypatch.setattr(ramps.circuit, "common_lines", lambda setup: [])
+    setup = {"vdd": VDD}
+    reference = ramps.ramp_lines(setup, "10us", 10e-6)
+    late = ramps.ramp_lines(setup, "late", 10e-6, ramps.LATE_CLOCK_DELAY)
+    assert ".param clock_delay=0" in reference
+    assert ".param clock_delay=4e-05" in late
+    assert len(late) == len(reference)
+    differing = [line for line, other in zip(late, reference) if line != other]
+    # the title, the clock delay, the stop time and the file name
+    assert len(differing) == 4
+    assert not any(line.startswith(".param ramp=") for line in differing)
