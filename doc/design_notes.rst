@@ -396,3 +396,41 @@ apply to the 2:16 core (whole run on commit 50b3e03), which signoff reports as a
 fault, not as a catch. It was
 rebased to drop one of the sixteen units, and the model bench still misses ``model_agreement``
 with it, as the fault expects (whole run on commit 3119845).
+
+A late clock and the simulated reset
+------------------------------------
+
+``bgr_cal`` resets asynchronously, so in silicon the SAR holds mid code 32 for as long as por_n
+is low, whenever the clock starts. In ngspice the logic runs in Verilator through d_cosim. The
+compiled model starts with every input at 0, and ngspice's shim passes it only changes, so an
+rst_n that is low from time zero never falls and the asynchronous reset never fires. The flops
+keep Verilator's zeros until a clock edge arrives while por_n is still low. The power-up deck
+hid this, because its clock starts halfway up the supply ramp. With the first clock edge after
+release, the search started from trim = 0, never tried the top bit, and ended at 31 or below.
+Icarus sees rst_n go from X to 0 as a falling edge, so the RTL bench could not show it.
+
+The cosim wrapper ``rtl/bgr_cal_cosim.sv`` now holds the core's clock high while rst_n is low.
+The model's first evaluation then sees a rising clock edge in reset and loads the reset state,
+as the level does in silicon. The synthesised ``rtl/bgr_cal.sv`` is unchanged, and the power-up
+deck's clock may start before or after release.
+
+Two benches show it. ``cosim_reset`` holds rst_n low from time zero, releases it at 10 us,
+starts the clock at 30 us and sets the comparator's threshold at code 41.5. With the old wrapper
+it gave trim 0 after release and code 31. With the new one it gives 32 and 41 (tt, commit
+0e66148, and the same at ss_cold and ff_hot). ``late_clock`` runs the 10 us power-up twice on one
+mismatch draw, the second time with the clock's first edge 34 us after por_n rises. Over seeds 1
+to 11 at tt, the four seeds whose code is 32 or more went wrong with the old wrapper (bench of
+commit 310c8c2 with the wrapper of commit 349b8ba), and all eleven agree with the new one
+(commit 310c8c2):
+
+====  ==========  ==================  ==================  =================  =================
+Seed  Usual code  Late code, before   Offset before (mV)  Late code, after   Offset after (mV)
+====  ==========  ==================  ==================  =================  =================
+7     33          31                  1.170               33                 0.259
+8     32          31                  0.576               32                 0.157
+9     32          31                  0.317               32                 0.183
+11    37          31                  2.420               37                 0.105
+====  ==========  ==================  ==================  =================  =================
+
+The logic bench now starts with its clock stopped, releases rst_n, and only then starts the
+clock for its first search, which must reach code 41.
