@@ -45,6 +45,7 @@ SOURCES = {
     "flat_loop": "schematic",
     "corr": "schematic",
     "cosim_smoke": "RTL in ngspice",
+    "cosim_reset": "RTL in ngspice",
     "logic": "RTL",
     "flow": "stock flow",
     "opamp_block": "extracted op-amp",
