@@ -53,7 +53,7 @@ echo "op_ibias_tail_ua = $&op_ibias_tail_ua"
 echo "op_vref_v = $&op_vref_v"
 echo "ihold_129_ua = $&ihold_129_ua"
 
-save v(vdd) v(hold) i(vsup) i(vtail) i(vout) i(vdac) i(vhold)
+save v(vdd) v(hold) v(xdut.hs) i(vsup) i(vtail) i(vout) i(vdac) i(vhold)
 tran 20n 100u 0 100n
 linearize
 
@@ -66,6 +66,8 @@ let ihold_ua = i(vhold)[k]*1e6
 let idd_ua = -i(vsup)[k]*1e6
 let bias_own_ua = idd_ua - ibias_tail_ua - ibias_out_ua - idac_ua - ihold_ua
 let vref_v = v(hold)[k]
+let hold_switch_drop_mv = (v(xdut.hs)[k] - v(hold)[k])*1e3
+let hold_vsd_v = v(vdd)[k] - v(xdut.hs)[k]
 echo "ibias_tail_ua = $&ibias_tail_ua"
 echo "ibias_out_ua = $&ibias_out_ua"
 echo "idac_ua = $&idac_ua"
@@ -73,6 +75,8 @@ echo "ihold_ua = $&ihold_ua"
 echo "idd_ua = $&idd_ua"
 echo "bias_own_ua = $&bias_own_ua"
 echo "vref_v = $&vref_v"
+echo "hold_switch_drop_mv = $&hold_switch_drop_mv"
+echo "hold_vsd_v = $&hold_vsd_v"
 
 * start: tail current within 10 percent of its 50 us value, time after the ramp
 let n = length(time)

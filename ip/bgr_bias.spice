@@ -3,7 +3,8 @@
 
 * beta multiplier, K = 8, kick is the pfet gate line
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 0.5 uA in moderate inversion, 20 um2 against Vth mismatch in the 70 mV drop
+* 0.5 uA in weak inversion (gm/ID 23 at 27 C, 19 to 25 over 0 to 85 C), 20 um2 against Vth
+* mismatch in the 70 mV drop
 XM2 kick ng ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=16 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * eight XM1 units, body on vss
 XM3 kick kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,20 +32,29 @@ XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17.5 units, 4.4 uA at tt: 3.2 uA for the core and 1.2 uA for bgr_lvout's divider, which
-* stays on VREF during cal
-XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* series switch, a few mV drop, pA off-state leak into vref
+* 17.5 units, 4.4 uA at tt (3.6 at ss_cold, 5.9 at ff_hot): 3.2 uA for the core and 1.2 uA
+* for bgr_lvout's divider, which stays on VREF during cal. Its VSD is 0.44 V at ss, 85 C, 1.71 V,
+* 0.18 V above the 0.26 V it needs there.
+XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* series switch, W/L 40, so it drops 8 to 17 mV over the corners and at ss, 85 C, 1.71 V and
+* leaves the hold source in saturation
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
 
 * flat current, delta-VBE/R plus VBE/R, amplifier holds fa = fb
 * Each branch carries 0.5 uA, about 0.3 uA in its pnp and 0.2 uA in its VBE resistor. We take
 * the PTAT part from the pnp pair, because the multiplier's follows n and tilts with the corner.
-XMFA0 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFA1 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* unit w=4 l=4 at 0.25 uA, wide enough that fg stays above the amplifier's low limit at ss_cold
+XMFA0a fa0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA0b fa fg fa0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA1a fa1 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA1b fa fg fa1 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB0a fb0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB0b fb fg fb0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB1a fb1 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB1b fb fg fb1 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A unit is two w=8 l=16 in series (l=32 in effect) at 0.25 uA. A Vth step between the units
+* moves the copy by gm/ID times the step, and gm/ID changes over temperature, so the step turns
+* into drift. In strong inversion that error goes as 1/L, and l=16 is the kit's longest bin.
+* W/L 0.25 leaves fg 0.21 V above the amplifier's tail at ss_cold, 0 C.
 
 * branch A, one pnp and the VBE resistor, 10 % above branch B's
 * With both pnps off the two branches are equal resistors, and any current balanced the
@@ -56,9 +66,11 @@ XRFA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=849
 XRFA2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=849
 XRFA3 ra3 vss vss sky130_fd_pr__res_high_po w=0.35 l=849
 
-* branch B, delta-VBE resistor to eight pnp units, and the VBE resistor
-XRFP fb fe vss sky130_fd_pr__res_high_po w=0.35 l=194
-* length set for the least drift over 0 to 85 C (flat bench, tt)
+* branch B, delta-VBE resistor to 24 pnp units, and the VBE resistor
+* 1:24 for 85 mV of delta-VBE at 27 C, so the amplifier's offset, the single XQFA's XTI draw
+* and the branch copies' error take a small share of the current and of its slope.
+XRFP fb fe vss sky130_fd_pr__res_high_po w=0.35 l=296
+* length set for the least drift over 0 to 85 C (flat bench, tt); 1 um moves it about 5 ppm/C
 XQFB0 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB1 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB2 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -67,6 +79,22 @@ XQFB4 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB5 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB6 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQFB7 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB8 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB9 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB10 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB11 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB12 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB13 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB14 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB15 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB16 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB17 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB18 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB19 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB20 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB21 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB22 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQFB23 vss vss fe sky130_fd_pr__pnp_05v5_W3p40L3p40
 XRFB0 fb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=772
 XRFB1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=772
 XRFB2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=772
@@ -74,16 +102,23 @@ XRFB3 rb3 vss vss sky130_fd_pr__res_high_po w=0.35 l=772
 
 * amplifier, nfet pair because its inputs sit at VBE, 0.49 to 0.7 V
 * fb drives the diode side, so a rise of fb raises fg and turns the branches down.
-XMFI1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFI2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt in weak inversion, 0.45 V of VGS at ss_cold, which leaves the tail 0.25 V
-XMFL1 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFL2 fg fd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half a branch unit at half its current, so fd sits where fg must
+XMFI1 fd fb ft vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFI2 fg fa ft vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt in weak inversion, 0.45 V of VGS at ss_cold, which leaves the tail 0.25 V. 128 um2 a side
+* for 0.7 mV sigma of lvt Vth difference; in weak inversion that offset hardly changes with
+* temperature, so it moves the current but not its slope.
+XMFL1a fl1 fd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFL1b fd fd fl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFL2a fl2 fd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFL2b fg fd fl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half a branch unit at half its current, so fd sits where fg must. The loads' Vth step reaches
+* the input scaled by their gm over the pair's, a ratio that follows temperature, so they get
+* the units' length too.
 XMFT ft ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one XM1 unit, 0.25 uA
 XCFC fg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* about 0.2 pF to the supply the pfets hang from, crossover near 0.9 MHz and 60 degrees
+* about 0.2 pF to the supply the pfets hang from; with the gates of the long units on fg the
+* crossover is near 70 kHz at 70 degrees
 
 * flat start-up, fg pulled down while fa is low
 XMFU fu kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -93,12 +128,17 @@ XMFV fu fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMFS fg fu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * flat outputs, trim DAC reference and the watched copy
-XMFD idac fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFW fw fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFDa idac0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFDb idac fg idac0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFWa fw0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFWb fw fg fw0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one branch unit each; XMFD's Vth draw against the branch units sets most of the drift over
+* seeds
 XMFR1 fw ng fr vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Two XM1 units in series sink about 0.12 uA, half the live copy, so flat_ok rises once the
-* flat current passes half its value and stays low while the loop is dead.
+* Two XM1 units in series sink 51 to 69 % of the live copy (0 to 85 C, three corners), so
+* flat_ok rises once the flat current passes about half its value and stays low while the loop
+* is dead.
 Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
 Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 
