@@ -324,13 +324,15 @@ more, and ``flat_loop`` checks the margin (row ``flat_unbalance``). The first lo
 that bench moved only the amplifier's nfet drain and read a gain of 0.95, because every device
 with its drain on the gate line must sit on the driver's side of the break.
 
-The flat current itself drifts by 36 ppm/C over 0 to 85 C (``flat`` bench, schematic, whole run
-on commit 3119845), against the 20 ppm/C aimed at. The
+The flat current itself drifted by 36 ppm/C over 0 to 85 C (``flat`` bench, schematic, whole run
+on commit 3119845), and by 35.4 ppm/C at tt, 36.1 at ss_cold and 36.0 at ff_hot with the 1:24
+pnps of the next note (``flat`` bench, commit 49ce187), against the 20 ppm/C aimed at. The
 drift is the bow alone (a relative curvature of -3.3e-6 per C squared with the linear part tuned
 out), from the pnp's VBE and the resistor's second-order TC. A ΔVBE/R plus VBE/R sum with its
 PTAT share tuned gave 35.6 ppm/C, a curvature leg VT ln(Iq/Ic)/Rc into a pnp on a flat copy made
 the bow worse at a fixed PTAT share, and the same leg with the share retuned gave 35.1 to
-36.5 ppm/C. The row stays on ``signoff/pending``. The trim step then follows the resistors
+36.5 ppm/C. With the 1:24 pnps, XRFP swept from l=280 to 340 gave 35.4 ppm/C at best (l=296).
+The row stays on ``signoff/pending`` with these three attempts as its ``out_of_reach``. The trim step then follows the resistors
 within 36 ppm/C, against the 3000 ppm/C of n VT, which is what the worst-seed TC needed
 (37 ppm/C over 20 seeds in the whole run on commit 3119845, was 83 on 62edc4d).
 
@@ -396,3 +398,65 @@ apply to the 2:16 core (whole run on commit 50b3e03), which signoff reports as a
 fault, not as a catch. It was
 rebased to drop one of the sixteen units, and the model bench still misses ``model_agreement``
 with it, as the fault expects (whole run on commit 3119845).
+
+Flat current over mismatch
+--------------------------
+
+Over mismatch seeds the flat current drifted far more than its nominal 36 ppm/C: 39 to
+134 ppm/C over 10 seeds at tt (``signoff sim signoff/bandgap.toml flat --corner tt --samples 10``
+on commit 349b8ba). The amplifier's imbalance fa - fb reached 3.3 mV on those seeds, but it
+was not the cause. Its worst seed (3.3 mV) drifted 39 ppm/C, and the 134 ppm/C seed had 0.1 mV.
+A Vth offset of the weak-inversion lvt pair barely changes with temperature, so it shifts the
+flat current by a constant (about 1.2 % per mV with 1:8 pnps) and leaves its slope alone.
+
+To find the cause we reran single seeds with one family of the kit's mismatch set to zero in a
+copy of the model files. On the 134 ppm/C seed, the pfet draws alone made the difference (45
+ppm/C without them); zeroing the pnps gave 119, the resistors 134 and the lvt devices 133. Among
+the pfets, XMFD alone brought it to 59 ppm/C. A Vth step between the DAC copy and the branch
+units changes the copy by gm/ID times the step, and gm/ID moves with temperature, so the step
+becomes a slope. The amplifier's loads do the same through their gm over the pair's, and the
+single XQFA adds its XTI draw.
+
+The fix has three parts:
+
+- Every unit on fg (branch units, XMFD, XMFW) is two w=8 l=16 devices in series, and the loads
+  are two w=4 l=16. In strong inversion the copy error goes as 1/L at a fixed current, and l=16
+  is the kit's longest pfet bin. At ss_cold, 0 C, fg sits 0.21 V above the amplifier's tail
+  (0.34 V before).
+- Branch B has 24 pnp units instead of 8, which raises delta-VBE from 56 to 85 mV at 27 C and
+  shrinks the share of every remaining error. XRFP went from l=194 to l=296.
+- The lvt pair is w=16 l=8, 0.7 mV sigma of Vth difference instead of 1.4 mV.
+
+The worst of 10 seeds is now 47.2 ppm/C at tt (35.1 to 47.2), 48.0 at ss_cold and 47.3 at
+ff_hot, and fa - fb stays under 1.2 mV (``flat`` bench with ``--samples 10`` at each corner,
+commit 49ce187). Row ``flat_drift_seeds`` holds it under 60 ppm/C at tt. The flat loop keeps
+69 to 71 degrees of phase margin at a 67 to 76 kHz crossover and 27 mV of unbalance margin at
+the three corners (``flat_loop`` bench, commit 49ce187).
+
+Two cuts on the way missed. The lvt pair at w=16 l=8 with the old w=4 l=4 units left the
+power-up copy of the ``flat`` bench at 2.9 uA of idac at tt, and some seeds gave two por_n edges
+(``signoff sim signoff/bandgap.toml flat --corner tt --samples 10`` on a copy with only XMFI1 and
+XMFI2 changed). With the long units' gate capacitance on fg the same pair settles. Single w=4
+l=16 units with 1:8 pnps gave 37.7 to 58.8 ppm/C over the 10 seeds, too close to the row (same
+command, the six units on fg at w=4 l=16 and the loads at w=2 l=16, nothing else changed).
+
+Trapezoidal integration also rings on the large gate capacitance in the ``flat`` bench's
+power-up copy. At ss_cold its ``idac_end_ua`` reads 0.238 uA while the drain currents of XMFD and
+the DAC diode at that instant are 0.227 uA, and the same deck with ``method=gear`` reads
+0.227 uA (scratch rerun of the bench's run folder, commit 49ce187). No row reads that figure. The ``bias``
+bench's cal-high idac is the same artifact: at ss_cold it reads 0.258 uA against 0.227 uA with
+cal low, and 0.227 uA for both with ``method=gear`` (scratch rerun of the bench's run folder,
+commit 49ce187), so the reltol explanation in the note on the op-amp block run covers only part
+of it.
+
+Hold source switch
+------------------
+
+The hold source's series switch XMS (w=1 l=1) dropped 0.22 V at tt and 0.20 V at ss, 85 C,
+1.71 V, which left the hold source 0.27 V of VSD against the 0.26 V or so it needs there (``bias``
+bench with its new drop and VSD figures on the netlist of commit 349b8ba, tt and the
+``ss_hot_low`` crossing). At w=20 l=0.5 it drops 13 mV at tt,
+17 mV at ss_cold, 9.8 mV at ff_hot and 7.8 mV at ``ss_hot_low``, and the hold source has
+0.44 V there (``signoff sim bench/crossings.toml bias --corner ss_hot_low``, commit 49ce187).
+The hold current rises with it, and so does VREF held during cal: from 1.2262 to 1.229 V at
+tt and from 1.238 to 1.259 V at ``ss_hot_low``. The bias bench now prints the drop and the VSD.
