@@ -58,7 +58,10 @@ another run.
        planned copy of the calib bench started from VREF = VA = VB = 0 is the ``calib_dead``
        bench, row ``calib_dead_start_refused``. It is a listed miss on ``signoff/pending``:
        from that start the operating points land on the live state, because the start-up
-       injection leaves the held loop no dead solution, so there is nothing to refuse.
+       injection leaves the held loop no dead solution, so there is nothing to refuse. Three
+       recorded attempts (``bench/dead_start.toml``: operating points from zero at every corner,
+       a transient from zero, and a copy with the injection held off, which alone reaches the
+       dead state and is refused) are the row's ``out_of_reach``.
    * - R5
      - A logic-gate comparator trips near VDD/2, 0.4 V from the closed-loop output, a
        one-sided 0.2 mV error at the input.
@@ -243,3 +246,58 @@ another run.
      - ``flat`` rows ``flat_watch_dead`` (gate line pinned, no por_n edge) and
        ``flat_watch_live`` (one edge); ``flat_loop`` rows ``flat_phase_margin`` and
        ``flat_unbalance``.
+   * - L6
+     - In d_cosim an rst_n that is low from time zero gave Verilator no falling edge, so a
+       clock that first ticked after por_n rose left the search unreset at code 0, and parts
+       whose code is 32 or more ended up to 2.4 mV off (late_clock at tt, seed 11, wrapper of
+       commit 349b8ba).
+     - the whole-circuit benches judged a part that silicon is not
+     - The cosim wrapper (simulation only) holds the core's clock high while rst_n is low, so
+       the first evaluation sees a clock edge in reset. ``rtl/bgr_cal.sv`` is unchanged.
+     - ``cosim_reset`` rows (rst_n low from time zero, clock after release: code 32, then 41);
+       ``rtl/bgr_cal_tb.sv`` search with the clock started 20 us after release; ``late_clock``
+       rows ``late_clock_code`` and ``late_clock_offset`` over 11 seeds at tt, of which seeds 7,
+       8, 9 and 11 have codes of 32 or more.
+   * - L10
+     - Over seeds the flat current drifted 36 to 173 ppm/C instead of 36.
+     - part-to-part trim drift
+     - The finding blamed the amplifier's offset, but runs with one kind of device's mismatch
+       switched off showed the pfet copies on fg as the cause (134 ppm/C on one seed, 45 with
+       pfet mismatch off, 133 with the lvt pair's off; flat bench at tt on commit 349b8ba). The
+       copies and loads became two l=16 devices in series, the pair w=16 l=8 and the pnps 1:24.
+     - row ``flat_drift_seeds`` (47.2 ppm/C worst of 10 seeds at tt, limit 60); the nominal
+       ``flat_drift`` row stays missed at 35.4 ppm/C with ``out_of_reach``.
+   * - Lt1
+     - ``.ci/run`` did not install matplotlib, which three tests import, and the README's
+       one-bench command found no layout in a fresh clone.
+     - CI fails on a clean machine
+     - ``.ci/run`` makes a Python environment of its own from ``requirements.txt``, and
+       ``make typical`` builds the logic and the layout before the bench.
+     - ``.ci/run`` in a fresh clone with an empty HOME and nothing beside it.
+   * - Lt2
+     - The ramp rows ran at ss_cold alone, while por_n releases at the lowest supply at ff_hot.
+     - a corner unjudged
+     - Every ramp row runs at tt, ss_cold and ff_hot.
+     - ``ramps`` rows at the three corners, 5 seeds each.
+   * - Lt3
+     - The hold source's series switch dropped 0.20 to 0.23 V and left the hold source 10 mV
+       from triode at ss, 85 C, 1.71 V.
+     - VREF low during cal at a crossing
+     - XMS is w=20 l=0.5 (8 to 17 mV at the corners, 7.8 mV at that crossing, where the hold
+       source keeps 0.44 V of VSD).
+     - ``bias`` bench prints ``hold_switch_drop_mv`` and ``hold_vsd_v``.
+   * - Lt4
+     - Stale or mixed figures: the pending list, crossing notes and datasheet quoted 0.087 %
+       where the run gave 0.090 %, comments called VREF = VA = VB = 0 a DC solution, figures
+       were given twice from different runs, and the datasheet's Layout heading was lost.
+     - documents wrong
+     - ``doc/results.py`` writes ``doc/results.rst`` and the README's table from one run's
+       report; the comments in ``bench/calib.py`` and ``bench/measure.py`` say what the runs
+       show; the heading is restored.
+     - ``tests/test_results.py``; the results page names its commit.
+   * - Lt5
+     - Comments whose figures the runs did not bear out: XMFR, XMNB, XMT and the bias XM1.
+     - misleading comments
+     - Each now gives the measured figure (XMFR 51 to 69 % of the live copy, XM1 gm/ID 23 in
+       weak inversion, the start-up's idle current 0.26 to 0.39 uA, VA at ff_hot).
+     - ``flat``, ``bias``, ``startup_block`` and ``calib`` benches.
