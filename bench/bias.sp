@@ -7,7 +7,7 @@ Rsup vsrc vdd 10
 * cal high through the ramp, low from 60 us
 Vcal calsrc 0 pwl(0 0 10u {vdd} 60u {vdd} 60.02u 0)
 Rcal calsrc cal 1k
-Xdut vdd 0 kick cal tail out dac hold flat_ok bgr_bias
+Xdut vdd 0 kick cal tail out dac hold flat_ok corr_gate corr_casc bgr_bias
 
 * op-amp bias diodes as drawn there, each behind a current probe
 Vtail tail tail_d 0
@@ -19,26 +19,26 @@ Xdac dac_d dac_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.5
 
 * core and the lvout divider on the hold source, 2 pF MIM on vref
 Vhold hold vref 0
-Xcore vref va vb 0 bgr_core
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
 Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * steady-supply copy for the operating point, hold source into the core
 Vsup2 vdd2 0 {vdd}
 Rcal2 vdd2 cal2 1k
-Xdut2 vdd2 0 kick2 cal2 tail2 out2 dac2 hold2 flat_ok2 bgr_bias
+Xdut2 vdd2 0 kick2 cal2 tail2 out2 dac2 hold2 flat_ok2 corr_gate2 corr_casc2 bgr_bias
 Vtail2 tail2 tail2_d 0
 Xtail2 tail2_d tail2_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xout2 out2 out2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdac2 dac2 dac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore2 hold2 va2 vb2 0 bgr_core
+Xcore2 hold2 va2 vb2 0 corr_gate2 corr_casc2 bgr_core
 Xlv2 vdd2 0 hold2 kick2 0 vref_lv2 bgr_lvout
 .nodeset v(xdut2.ng)=0 v(kick2)={vdd} v(xdut2.ns)=0 v(hold2)=0
 
 * steady-supply copy with the hold source into 1.29 V, its worst headroom
 Vsup3 vdd3 0 {vdd}
 Rcal3 vdd3 cal3 1k
-Xdut3 vdd3 0 kick3 cal3 0 0 0 hold3 flat_ok3 bgr_bias
+Xdut3 vdd3 0 kick3 cal3 0 0 0 hold3 flat_ok3 corr_gate3 corr_casc3 bgr_bias
 Vhold3 hold3 0 1.29
 
 .control

@@ -1,6 +1,10 @@
 bandgap core alone: VREF where VA = VB, forced from a source, against temperature
 Vr vref 0 1.2
-Xcore vref va vb 0 bgr_core
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
+
+* bias block on a steady supply for the correction lines, its outputs to ground
+Vsup vdd 0 {vdd}
+Xbias vdd 0 kick 0 0 0 0 0 flat_ok corr_gate corr_casc bgr_bias
 
 .control
 set num_threads=1

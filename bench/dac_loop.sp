@@ -20,12 +20,12 @@ Vcal cloop 0 0
 Rcal cloop cal 1k
 
 * op-amp closed around the core, with its own bias and start-up
-Xbias vdd 0 kick cal ibias_tail ibias_out idac vref flat_ok bgr_bias
+Xbias vdd 0 kick cal ibias_tail ibias_out idac vref flat_ok corr_gate corr_casc bgr_bias
 Xstart vdd 0 vref kick por_n flat_ok bgr_startup
 Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
 + bgr_opamp
-Xcore vref va vb 0 bgr_core
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * Each code is solved in a freshly parsed circuit (alterparam, then reset) from the loop nodes

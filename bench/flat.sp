@@ -5,8 +5,8 @@ Vsup vsrc 0 pwl(0 0 10u {vdd})
 Rsup vsrc vdd 10
 Rcal vdd cal 1k
 Xstart vdd 0 vref kick por_n flat_ok bgr_startup
-Xbias vdd 0 kick cal tail out dac vref flat_ok bgr_bias
-Xcore vref va vb 0 bgr_core
+Xbias vdd 0 kick cal tail out dac vref flat_ok corr_gate corr_casc bgr_bias
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
 Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,8 +19,8 @@ Vsupx vsrcx 0 pwl(0 0 10u {vdd})
 Rsupx vsrcx vddx 10
 Rcalx vddx calx 1k
 Xstartx vddx 0 vrefx kickx por_x flat_okx bgr_startup
-Xbiasx vddx 0 kickx calx tailx outx dacx vrefx flat_okx bgr_bias
-Xcorex vrefx vax vbx 0 bgr_core
+Xbiasx vddx 0 kickx calx tailx outx dacx vrefx flat_okx corr_gatex corr_cascx bgr_bias
+Xcorex vrefx vax vbx 0 corr_gatex corr_cascx bgr_core
 Xlvx vddx 0 vrefx kickx 0 vref_lvx bgr_lvout
 Xloadx vrefx 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xtailx tailx tailx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +30,7 @@ Rpin vddx xbiasx.fg 1k
 
 * steady supply, cal low, for the operating points against temperature
 Vsups vdds 0 {vdd}
-Xbiass vdds 0 kicks 0 tails outs dacs 0 flat_oks bgr_bias
+Xbiass vdds 0 kicks 0 tails outs dacs 0 flat_oks corr_gates corr_cascs bgr_bias
 Xtails tails tails 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xouts outs outs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vdacs dacs dacs_d 0

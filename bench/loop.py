@@ -45,10 +45,10 @@ def loop_lines(setup, code, state, cextra):
         lines.append(f"Xbt{bit} {level} 0 0 vdd vdd trim{bit}_a sky130_fd_sc_hd__buf_1")
     lines += [
         "",
-        "Xcore vref va vb 0 bgr_core",
+        "Xcore vref va vb 0 corr_gate corr_casc bgr_core",
         "Xamp vdd 0 va vb amp_out ibias_tail ibias_out idac cal_a trim5_a trim4_a trim3_a"
         " trim2_a trim1_a trim0_a cmp bgr_opamp",
-        "Xbias vdd 0 kick cal_a ibias_tail ibias_out idac vref flat_ok bgr_bias",
+        "Xbias vdd 0 kick cal_a ibias_tail ibias_out idac vref flat_ok corr_gate corr_casc bgr_bias",
         "Xstart vdd 0 vref kick por_n flat_ok bgr_startup",
         "Xlv vdd 0 vref kick low vref_lv bgr_lvout",
         f"Xload vref 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_MIM}",

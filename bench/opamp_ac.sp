@@ -21,7 +21,8 @@ Rt0 low trim0 1k
 
 Xamp vdd 0 va vb_amp vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
 + bgr_opamp
-Xcore vref va vb 0 bgr_core
+* correction sinks off, their gate and cascode lines grounded
+Xcore vref va vb 0 0 0 bgr_core
 Xlv vdd 0 vref vdd low vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

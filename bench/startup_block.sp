@@ -6,8 +6,8 @@ Rsup vsrc vdd 10
 Rcal vdd cal 1k
 Vstart vdd vdd_start 0
 Xstart vdd_start 0 vref kick por_n flat_ok bgr_startup
-Xbias vdd 0 kick cal tail out dac vref flat_ok bgr_bias
-Xcore vref va vb 0 bgr_core
+Xbias vdd 0 kick cal tail out dac vref flat_ok corr_gate corr_casc bgr_bias
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
 Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,7 +26,7 @@ Vtri trisrc 0 pwl(0 0 100u 1.3 200u 0)
 Rtri trisrc vref_t 100
 Xstart_t vddt 0 vref_t kick_t por_t flat_ok_t bgr_startup
 Vsupbt vddbt 0 {vdd}
-Xbias_t vddbt 0 kick_t 0 0 0 0 0 flat_ok_t bgr_bias
+Xbias_t vddbt 0 kick_t 0 0 0 0 0 flat_ok_t corr_gate_t corr_casc_t bgr_bias
 Xlogic_t por_t 0 0 vddt vddt rst_t sky130_fd_sc_hd__buf_1
 
 * dips of vref with 20 ns edges: 0.3 us to 0.7 V at 60 us, 0.3 us to 0.3 V at 120 us,
@@ -39,7 +39,7 @@ Vdip dipsrc 0 pwl(0 1.235 60u 1.235 60.02u 0.7 60.32u 0.7 60.34u 1.235
 Rdip dipsrc vref_d 1k
 Xstart_d vddd 0 vref_d kick_d por_d flat_ok_d bgr_startup
 Vsupbd vddbd 0 {vdd}
-Xbias_d vddbd 0 kick_d 0 0 0 0 0 flat_ok_d bgr_bias
+Xbias_d vddbd 0 kick_d 0 0 0 0 0 flat_ok_d corr_gate_d corr_casc_d bgr_bias
 Xlogic_d por_d 0 0 vddd vddd rst_d sky130_fd_sc_hd__buf_1
 
 * supply detector: vdd triangle from 1.0 to 1.95 V and back, vref at 1.235 V from 15 us. The
@@ -49,7 +49,7 @@ Rsups supsrc vdds 10
 Vrefs refsrc 0 pwl(0 0 15u 0 15.02u 1.235)
 Rrefs refsrc vref_s 1k
 Xstart_s vdds 0 vref_s kick_s por_s flat_ok_s bgr_startup
-Xbias_s vdds 0 kick_s 0 0 0 0 0 flat_ok_s bgr_bias
+Xbias_s vdds 0 kick_s 0 0 0 0 0 flat_ok_s corr_gate_s corr_casc_s bgr_bias
 Xlogic_s por_s 0 0 vdds vdds rst_s sky130_fd_sc_hd__buf_1
 
 .control

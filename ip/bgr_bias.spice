@@ -1,5 +1,5 @@
 * bgr_bias: weak-inversion beta multiplier, flat trim reference, pfet mirror outputs and the vref hold source
-.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold flat_ok
+.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold flat_ok corr_gate corr_casc
 
 * beta multiplier, K = 8, kick is the pfet gate line
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -102,6 +102,85 @@ XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
 Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 
+* curvature generator: Ic = (VBE at a PTAT current - VBE at the flat current) / Rc
+* Both pnp currents are copies of the flat loop's, so its error scales them together. Copy
+* units are w=20 l=20, the W/L of the loop's own, with 400 um2 against the 3 % of a w=4 l=4.
+
+* PTAT side, a replica of the flat loop's branch A, three pnp units
+* The long copies carry 0.70 of a loop unit's current, so the resistor is near three RFA
+* segments for four copies and the pnp takes the loop's PTAT part. The length is set for the
+* least bow of VREF (scratch deck of the core, tt); 2.87 segments left Ip 20 % short of PTAT.
+XMCP0 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP1 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP2 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP3 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XQCP0 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCP1 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCP2 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRCP0 cp rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRCP1 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRCP2 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRCP3 rcp3 vss vss sky130_fd_pr__res_high_po w=0.35 l=255
+
+* flat side, three copies into four pnp units
+* With three units on the PTAT side the pnp difference is 3 mV at 0 C and 9 mV at 85 C (tt),
+* so Ic stays positive at every corner and the sinks never source.
+XMCF0 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCF1 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCF2 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XQCF0 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF1 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF2 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF3 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Rc, four core units, so the gain 4 R2/Rc follows one material and width
+XRC0 cp rc1 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC1 rc1 rc2 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC2 rc2 rc3 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC3 rc3 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
+
+* hold loop, cx at the flat pnp's VBE while the reference sink takes Ic
+* lvt pair in weak inversion for the VBE-level inputs, 2000 um2 a side for about 0.1 mV
+XMGA0 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA1 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA2 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA3 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB0 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB1 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB2 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB3 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGT gt ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGT1 gt ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two XM1 units, 0.25 uA for the pair and 0.25 uA from the cascode bias diode
+
+* cascodes, because the lvt pair alone has a gain near 140 and left cx 0.4 to 0.7 mV off
+* The bias diode has 1/80 of the cascodes' W/L at twice their current, so the pair keeps about
+* 0.15 V across it.
+XMGAC gd vcas na vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGBC corr_gate vcas nb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGD vcas vcas gt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGV vcas kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pfet mirror load, degenerated about 2.5 times by 1 MOhm so its Vth mismatch counts less
+XMGL1 gd gd gls1 vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMGL2 corr_gate gd gls2 vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRGL1 vdd gls1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRGL2 vdd gls2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XCG corr_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 1 pF beside the sinks' gates, the loop's dominant pole
+
+* Ic returned into cp, so the pnp there keeps the replica's PTAT current
+* Without it Ic (20 to 60 nA) came out of the PTAT pnp and the correction reached 40 % of the
+* bow at any gain.
+XMGC2 cr corr_casc gs2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGS2 gs2 corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGR1 cr cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMGR2 cp cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* reference sink, one unit of the core's sinks, cascoded as they are
+XMGC cx corr_casc gs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGS gs corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * wire estimate, mirror gate line and the output lines to the op-amp
 Cwk kick vss 10f
 Cwg ng vss 5f
@@ -115,4 +194,11 @@ Cwfg fg vss 10f
 Cwfa fa vss 5f
 Cwfb fb vss 5f
 Cwfk flat_ok vss 10f
+
+* wire estimate, correction generator
+Cwcp cp vss 5f
+Cwcx cx vss 5f
+Cwgd gd vss 5f
+Cwgv vcas vss 5f
+Cwcr cr vss 5f
 .ends bgr_bias

@@ -1,12 +1,14 @@
 * bgr_core: Kuijk bandgap core, pnp 2:16 common centroid, res_high_po unit segments
-.subckt bgr_core vref va vb vss
+.subckt bgr_core vref va vb vss corr_gate corr_casc
 
 * Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
 * Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
 * of the calibrated spread is a quarter of that segment's.
 
-* R1, one unit
-XR1 vb ve vss sky130_fd_pr__res_high_po w=2.85 l=291
+* R1, one unit and a segment
+* The segment takes out the PTAT slope that the correction current adds through R2.
+XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=110
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -86,8 +88,41 @@ XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* curvature sinks, bgr_bias's correction current times four into VA and VB
+* Unit w=2 l=30 (60 um2) at about 30 nA, moderate inversion, so the two sinks differ by about
+* 0.6 % sigma, within the 1.1 nA the spread allows. Four units a sink against bgr_bias's one
+* give the current gain of 4.
+XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSA1 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSA2 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSA3 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSB0 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSB1 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSB2 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSB3 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascodes on the flat pnp's VBE, as in bgr_bias, so both ends of the mirror see one drain voltage
+* and VA's drift over temperature does not reach the current
+XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Rp, five w=0.35 l=700 segments a side (3.5 MOhm), scales VBE1 so VREF returns above 1.17 V
+XRPA0 va pa1 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPA1 pa1 pa2 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPA2 pa2 pa3 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPA3 pa3 pa4 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPA4 pa4 vss vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPB0 vb pb1 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPB1 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPB2 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPB3 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.35 l=700
+XRPB4 pb4 vss vss sky130_fd_pr__res_high_po w=0.35 l=700
+
 * wire estimate, array to op-amp inputs
 Cwa va vss 10f
 Cwb vb vss 10f
 Cwr vref vss 20f
+
+* wire estimate, correction lines from bgr_bias
+Cwcg corr_gate vss 15f
+Cwcc corr_casc vss 15f
 .ends bgr_core

@@ -11,10 +11,10 @@ Xbt1 trim1 vss vss vdd vdd trim1_a sky130_fd_sc_hd__buf_1
 Xbt0 trim0 vss vss vdd vdd trim0_a sky130_fd_sc_hd__buf_1
 
 * analog blocks
-Xcore vref va vb vss bgr_core
+Xcore vref va vb vss corr_gate corr_casc bgr_core
 Xamp vdd vss va vb vref ibias_tail ibias_out idac cal_a trim5_a trim4_a trim3_a trim2_a
 + trim1_a trim0_a cmp bgr_opamp
-Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref flat_ok bgr_bias
+Xbias vdd vss kick cal_a ibias_tail ibias_out idac vref flat_ok corr_gate corr_casc bgr_bias
 Xstart vdd vss vref kick por_n flat_ok bgr_startup
 Xlv vdd vss vref kick lv_en vref_lv bgr_lvout
 .ends bgr_top
