@@ -35,30 +35,37 @@ def corr_points(text):
 
 
 def figures(points):
+    """The gain is the swing of R2 times the sink current over the swing of the pnp difference
+    from 0 to 85 C, because the swing is what tilts VREF; a constant offset of the hold loop
+    only shifts VREF. The point-wise ratio is printed beside it."""
     i_va = points["i_va"]
     i_vb = points["i_vb"]
     common = (i_va + i_vb) / 2
     if common.min() * 1e9 < LIVE_NA:
         raise measure.MeasureError(
             f"correction current {common.min() * 1e9:.3g} nA under {LIVE_NA} nA: dead or reversed")
-    if points["drive"].min() <= 0:
+    drive = points["drive"]
+    if drive.min() <= 0:
         raise measure.MeasureError("pnp difference not positive: the sinks would have to source")
+    if drive[-1] <= drive[0]:
+        raise measure.MeasureError("pnp difference does not rise from 0 to 85 C")
     r2 = R2_UNITS * points["r_unit"] + points["r_segment"]
     design = MIRROR_GAIN * r2 / (RC_UNITS * points["r_unit"])
-    gain = r2 * common / points["drive"]
-    deviation = (gain / design - 1) * 100
-    worst = int(np.argmax(np.abs(deviation)))
     nominal = TEMPS.index(27.0)
+    swing = (r2[-1] * common[-1] - r2[0] * common[0]) / (drive[-1] - drive[0])
+    pointwise = (r2 * common / drive / design - 1) * 100
+    worst = int(np.argmax(np.abs(pointwise)))
     return {
         "corr_ic_27c_na": float(common[nominal] / MIRROR_GAIN * 1e9),
         "corr_sink_27c_na": float(common[nominal] * 1e9),
         "corr_sink_min_na": float(common.min() * 1e9),
         "corr_sink_max_na": float(common.max() * 1e9),
-        "corr_gain": float(gain[nominal]),
+        "corr_gain": float(swing),
         "corr_gain_design": float(design[nominal]),
-        "corr_gain_dev_pct": float(deviation[worst]),
+        "corr_gain_dev_pct": float((swing / design[nominal] - 1) * 100),
+        "corr_gain_point_dev_pct": float(pointwise[worst]),
+        "corr_swing_mv": float((r2[-1] * common[-1] - r2[0] * common[0]) * 1e3),
         "corr_sink_diff_na": float(measure.worst_magnitude(i_va - i_vb) * 1e9),
-        "corr_vref_mv_27c": float(r2[nominal] * common[nominal] * 1e3),
     }
 
 

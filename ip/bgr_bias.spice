@@ -158,12 +158,12 @@ XMGT1 gt ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 * 0.15 V across it.
 XMGAC gd vcas na vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMGBC corr_gate vcas nb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMGD vcas vcas gt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGD vcas vcas gt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGV vcas kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pfet mirror load, degenerated about 2.5 times by 1 MOhm so its Vth mismatch counts less
-XMGL1 gd gd gls1 vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMGL2 corr_gate gd gls2 vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMGL1 gd gd gls1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL2 corr_gate gd gls2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRGL1 vdd gls1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 XRGL2 vdd gls2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 XCG corr_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -17,57 +17,66 @@ def corr_text(sink_va, sink_vb=None, drive=None):
         for temp in post_corr.TEMPS)
 
 
+def figures(text):
+    return post_corr.figures(post_corr.corr_points(text))
+
+
 def test_design_gain_known_answer():
-    figures = post_corr.figures(post_corr.corr_points(corr_text(lambda t: 100e-9 + 1e-9 * t)))
-    assert figures["corr_gain"] == pytest.approx(DESIGN)
-    assert figures["corr_gain_design"] == pytest.approx(DESIGN)
-    assert figures["corr_gain_dev_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["corr_sink_27c_na"] == pytest.approx(127.0)
-    assert figures["corr_ic_27c_na"] == pytest.approx(127.0 / post_corr.MIRROR_GAIN)
-    assert figures["corr_sink_min_na"] == pytest.approx(100.0)
-    assert figures["corr_sink_max_na"] == pytest.approx(185.0)
-    assert figures["corr_sink_diff_na"] == pytest.approx(0.0, abs=1e-9)
+    result = figures(corr_text(lambda t: 100e-9 + 1e-9 * t))
+    assert result["corr_gain"] == pytest.approx(DESIGN)
+    assert result["corr_gain_design"] == pytest.approx(DESIGN)
+    assert result["corr_gain_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["corr_gain_point_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["corr_sink_27c_na"] == pytest.approx(127.0)
+    assert result["corr_ic_27c_na"] == pytest.approx(127.0 / post_corr.MIRROR_GAIN)
+    assert result["corr_sink_min_na"] == pytest.approx(100.0)
+    assert result["corr_sink_max_na"] == pytest.approx(185.0)
+    assert result["corr_swing_mv"] == pytest.approx(R2 * 85e-9 * 1e3)
+    assert result["corr_sink_diff_na"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_gain_deviation_keeps_its_sign_at_the_worst_temperature():
-    # 2 % low at 85 C and 0.5 % high at 0 C: the worst is -2 %, then the mirror image
-    def low_hot(t):
-        return 100e-9 * (1 - 0.02 * (t == 85.0) + 0.005 * (t == 0.0))
+def test_constant_offset_moves_the_points_but_not_the_swing():
+    # the hold loop 0.1 mV off: the drive reads 0.1 mV more at every temperature
+    sink = lambda t: 100e-9 + 1e-9 * t  # noqa: E731
+    result = figures(corr_text(sink, drive=lambda t: sink(t) * R2 / DESIGN + 1e-4))
+    assert result["corr_gain_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["corr_gain_point_dev_pct"] < -1
 
-    def high_hot(t):
-        return 100e-9 * (1 + 0.02 * (t == 85.0) - 0.005 * (t == 0.0))
 
-    drive = lambda t: 100e-9 * R2 / DESIGN  # noqa: E731
-    assert post_corr.figures(post_corr.corr_points(corr_text(low_hot, drive=drive)))[
-        "corr_gain_dev_pct"] == pytest.approx(-2.0)
-    assert post_corr.figures(post_corr.corr_points(corr_text(high_hot, drive=drive)))[
-        "corr_gain_dev_pct"] == pytest.approx(2.0)
+def test_gain_deviation_signs_both_ways():
+    sink = lambda t: 100e-9 + 1e-9 * t  # noqa: E731
+    for factor, expected in ((0.98, 2.0408), (1.02, -1.9608)):
+        result = figures(corr_text(sink, drive=lambda t, f=factor: sink(t) * R2 / DESIGN * f))
+        assert result["corr_gain_dev_pct"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_sink_difference_is_a_magnitude_both_orders():
-    base = lambda t: 100e-9  # noqa: E731
-    more = lambda t: 100e-9 + 3e-9 * (t == 40.0)  # noqa: E731
+    base = lambda t: 100e-9 + 1e-9 * t  # noqa: E731
+    more = lambda t: base(t) + 3e-9 * (t == 40.0)  # noqa: E731
     for va, vb in ((more, base), (base, more)):
-        figures = post_corr.figures(post_corr.corr_points(corr_text(va, vb)))
-        assert figures["corr_sink_diff_na"] == pytest.approx(3.0)
+        assert figures(corr_text(va, vb, drive=lambda t: base(t) * R2 / DESIGN))[
+            "corr_sink_diff_na"] == pytest.approx(3.0)
 
 
 def test_dead_generator_fails():
     with pytest.raises(MeasureError, match="dead or reversed"):
-        post_corr.figures(post_corr.corr_points(corr_text(lambda t: 1e-12)))
+        figures(corr_text(lambda t: 1e-12 * (1 + t)))
 
 
-def test_reversed_drive_fails():
+def test_reversed_or_flat_drive_fails():
+    sink = lambda t: 100e-9 + 1e-9 * t  # noqa: E731
     with pytest.raises(MeasureError, match="not positive"):
-        post_corr.figures(post_corr.corr_points(
-            corr_text(lambda t: 100e-9, drive=lambda t: -1e-3)))
+        figures(corr_text(sink, drive=lambda t: -1e-3))
+    with pytest.raises(MeasureError, match="does not rise"):
+        figures(corr_text(sink, drive=lambda t: 5e-3))
 
 
 def test_missing_and_garbled_points_fail():
-    text = corr_text(lambda t: 100e-9)
+    text = corr_text(lambda t: 100e-9 + 1e-9 * t)
     with pytest.raises(MeasureError, match="not"):
         post_corr.corr_points("\n".join(text.splitlines()[:-1]))
     with pytest.raises(MeasureError, match="unparsed"):
         post_corr.corr_points(text.replace("corr_point 85 ", "corr_point 85 nan? "))
+    flat = corr_text(lambda t: 1e-07, drive=lambda t: 1e-3 + 1e-5 * t)
     with pytest.raises(MeasureError, match="not finite"):
-        post_corr.figures(post_corr.corr_points(text.replace("corr_point 40 1e-07", "corr_point 40 1e999")))
+        post_corr.corr_points(flat.replace("corr_point 40 1e-07", "corr_point 40 1e999"))
