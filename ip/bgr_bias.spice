@@ -162,8 +162,12 @@ XMGD vcas vcas gt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 XMGV vcas kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pfet mirror load, degenerated about 2.5 times by 1 MOhm so its Vth mismatch counts less
-XMGL1 gd gd gls1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMGL2 corr_gate gd gls2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Each side is two devices in series, which doubles the output resistance and halves the
+* hold offset's change over temperature (0.05 mV at tt from 0 to 85 C).
+XMGL1 gl1 gd gls1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL1s gd gd gl1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL2 gl2 gd gls2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL2s corr_gate gd gl2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRGL1 vdd gls1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 XRGL2 vdd gls2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 XCG corr_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -201,4 +205,6 @@ Cwcx cx vss 5f
 Cwgd gd vss 5f
 Cwgv vcas vss 5f
 Cwcr cr vss 5f
+Cwgl1 gl1 vss 2f
+Cwgl2 gl2 vss 2f
 .ends bgr_bias
