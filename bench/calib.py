@@ -55,7 +55,7 @@ def refused(values, sweep):
 def dead_start(setup):
     """The held-code analyses of a calibrated part, started from the dead state."""
     code, _ = circuit.calibrate(setup)
-    values, sweep = circuit.held_analyses(setup, code, DEAD_STATE)
+    values, sweep, _ = circuit.held_analyses(setup, code, DEAD_STATE)
     print(f"code = {code}")
     print(f"dead_start_trimmed_vref_v = {values['trimmed_vref']:.6g}")
     print(f"dead_start_mid_vref_v = {values['mid_vref']:.6g}")
@@ -70,9 +70,9 @@ def main(arguments):
     if arguments:
         raise measure.MeasureError(f"unknown arguments {arguments}")
     code, state = circuit.calibrate(setup)
-    values, sweep = circuit.held_analyses(setup, code, state)
+    values, sweep, load = circuit.held_analyses(setup, code, state)
     print(f"code = {code}")
-    for name, value in held_figures(values, sweep).items():
+    for name, value in {**held_figures(values, sweep), **load}.items():
         print(f"{name} = {value:.6g}")
 
 

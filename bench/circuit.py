@@ -197,12 +197,36 @@ def echo_point(prefix):
     return lines
 
 
+# The op-amp drives the core, the correction's Rp and sinks and bgr_lvout's divider in the
+# closed loop, and during cal its replica sink of four ibias_out units instead. The replica is
+# taken from bgr_bias's ibias_out copy, because the drawn op-amp's devices are renamed.
+LOAD_NAMES = ["load_closed", "load_replica"]
+
+
+def load_lines():
+    return [
+        "let load_closed = @r.xdut.xcore.xr2a0.rhead[i] + @r.xdut.xcore.xr2b0.rhead[i]"
+        " + @r.xdut.xlv.xrd0.rhead[i]",
+        "let load_replica = 4 * @m.xdut.xbias.xmo.msky130_fd_pr__pfet_01v8[id]",
+        'echo "load_closed = $&load_closed"',
+        'echo "load_replica = $&load_replica"',
+    ]
+
+
+def load_figures(text):
+    """The op-amp's output current in the closed loop, its replica's during cal, in uA."""
+    values = measure.read_figures(text, LOAD_NAMES)
+    closed, replica = measure.finite([values["load_closed"], values["load_replica"]], "load") * 1e6
+    return {"load_closed_ua": float(closed), "load_replica_ua": float(replica),
+            "load_difference_ua": float(closed - replica)}
+
+
 def held_analyses(setup, code, state):
     """Offsets at the found code and at mid code, then VREF from 0 to 85 C, code held."""
     vdd = setup["vdd"]
     lines = [f"offset and TC with code {code} held"]
     lines += held_lines(setup, code, state)
-    lines += [".control", "set num_threads=1", "op"] + echo_point("trimmed")
+    lines += [".control", "set num_threads=1", "op"] + echo_point("trimmed") + load_lines()
     lines += alter_code_lines(MID_CODE, vdd) + ["op"] + echo_point("mid")
 
     # one operating point a temperature: a .dc temp sweep left VREF jumping by
@@ -219,7 +243,8 @@ def held_analyses(setup, code, state):
         ".endc",
         ".end",
     ]
-    return read_held(run_ngspice(setup["folder"], "calib_held", lines))
+    text = run_ngspice(setup["folder"], "calib_held", lines)
+    return read_held(text) + (load_figures(text),)
 
 
 def read_held(text):

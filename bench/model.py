@@ -691,7 +691,7 @@ def main():
 
     # transistors: calibrate, hold, sweep
     code, state = circuit.calibrate(setup)
-    values, sweep = circuit.held_analyses(setup, code, state)
+    values, sweep, _ = circuit.held_analyses(setup, code, state)
     measure.check_vref(values["mid_vref"], circuit.UNTRIMMED_WINDOW)
     for value in [values["trimmed_vref"], *sweep["vref"]]:
         measure.check_vref(value)

@@ -368,3 +368,17 @@ def test_tc_plot_missing_or_garbled_seed_fails(tmp_path):
     (tmp_path / "garbled/calib/tt_sample_3/command.log").write_text("code = 31\ntc_ppm = x\n")
     with pytest.raises(MeasureError, match="tc_ppm"):
         plots.tc_seeds(tmp_path / "garbled")
+
+
+def test_calib_load_figures_known_answer_and_missing_line():
+    text = "load_closed = 4.6e-06\nload_replica = 4.0e-06\n"
+    figures = circuit.load_figures(text)
+    assert figures["load_closed_ua"] == pytest.approx(4.6)
+    assert figures["load_replica_ua"] == pytest.approx(4.0)
+    assert figures["load_difference_ua"] == pytest.approx(0.6)
+    lower = circuit.load_figures("load_closed = 3.8e-06\nload_replica = 4.0e-06\n")
+    assert lower["load_difference_ua"] == pytest.approx(-0.2)
+    with pytest.raises(MeasureError, match="load_replica"):
+        circuit.load_figures("load_closed = 4.6e-06\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        circuit.load_figures("load_closed = 1e999\nload_replica = 4.0e-06\n")
