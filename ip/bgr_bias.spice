@@ -40,11 +40,13 @@ Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
 * flat current, delta-VBE/R plus VBE/R, amplifier holds fa = fb
 * Each branch carries 0.5 uA, about 0.3 uA in its pnp and 0.2 uA in its VBE resistor. We take
 * the PTAT part from the pnp pair, because the multiplier's follows n and tilts with the corner.
-XMFA0 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFA1 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* unit w=4 l=4 at 0.25 uA, wide enough that fg stays above the amplifier's low limit at ss_cold
+XMFA0 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMFA1 fa fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMFB0 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMFB1 fb fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* unit w=20 l=20 at 0.25 uA, the curvature generator's copy unit, so its copies follow the
+* branches over supply, temperature and corner (w=4 l=4 copies drifted 0.8 % between corners and
+* 4.9 % per volt of supply against l=20 ones); 400 um2 also cuts each unit's mismatch fivefold
 
 * branch A, one pnp and the VBE resistor, 10 % above branch B's
 * With both pnps off the two branches are equal resistors, and any current balanced the
@@ -93,8 +95,8 @@ XMFV fu fa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMFS fg fu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * flat outputs, trim DAC reference and the watched copy
-XMFD idac fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFW fw fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFD idac fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMFW fw fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMFR1 fw ng fr vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Two XM1 units in series sink about 0.12 uA, half the live copy, so flat_ok rises once the
@@ -103,13 +105,12 @@ Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
 Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 
 * curvature generator: Ic = (VBE at a PTAT current - VBE at the flat current) / Rc
-* Both pnp currents are copies of the flat loop's, so its error scales them together. Copy
-* units are w=20 l=20, the W/L of the loop's own, with 400 um2 against the 3 % of a w=4 l=4.
+* Both pnp currents are copies of the flat loop's, so its error scales them together. The copies
+* are the loop's own unit.
 
-* PTAT side, a replica of the flat loop's branch A, three pnp units
-* The long copies carry 0.70 of a loop unit's current, so the resistor is near three RFA
-* segments for four copies and the pnp takes the loop's PTAT part. The length is set for the
-* least bow of VREF (scratch deck of the core, tt); 2.87 segments left Ip 20 % short of PTAT.
+* PTAT side, a replica of the flat loop's branch A at twice its current, three pnp units
+* Half of RFA would leave exactly the loop's PTAT part in the pnp; 2.3 segments give the least
+* bow of VREF (scratch deck of the core, tt), because the flat current itself bows.
 XMCP0 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCP1 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCP2 cp fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -119,12 +120,11 @@ XQCP1 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCP2 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
 XRCP0 cp rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=849
 XRCP1 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=849
-XRCP2 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.35 l=849
-XRCP3 rcp3 vss vss sky130_fd_pr__res_high_po w=0.35 l=255
+XRCP2 rcp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=255
 
 * flat side, three copies into four pnp units
-* With three units on the PTAT side the pnp difference is 3 mV at 0 C and 9 mV at 85 C (tt),
-* so Ic stays positive at every corner and the sinks never source.
+* With three units on the PTAT side the pnp difference is about 5 mV at 0 C and 12 mV at
+* 85 C, so Ic stays positive at every corner and the sinks never source.
 XMCF0 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCF1 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCF2 corr_casc fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -133,11 +133,15 @@ XQCF1 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF2 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF3 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Rc, four core units, so the gain 4 R2/Rc follows one material and width
+* Rc, five core units and a segment, so the gain 4 R2/Rc follows one material and width
+* Rc is five times the PTAT pnp's emitter resistance; its length is set for the least bow of
+* VREF (scratch deck of the core, tt).
 XRC0 cp rc1 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC1 rc1 rc2 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC2 rc2 rc3 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XRC3 rc3 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC3 rc3 rc4 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC4 rc4 rc5 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC5 rc5 cx vss sky130_fd_pr__res_high_po w=2.85 l=140
 
 * hold loop, cx at the flat pnp's VBE while the reference sink takes Ic
 * lvt pair in weak inversion for the VBE-level inputs, 2000 um2 a side for about 0.1 mV

@@ -8,7 +8,7 @@
 * R1, one unit and a segment
 * The segment takes out the PTAT slope that the correction current adds through R2.
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=108
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=62
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -105,19 +105,19 @@ XMSB3 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6
 XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Rp, five w=0.69 l=1480 segments a side (3.5 MOhm), scales VBE1 so VREF returns above 1.17 V
+* Rp, five w=0.69 l=1800 segments a side (4.2 MOhm), scales VBE1 so VREF returns above 1.17 V
 * At w=0.35 the kit's corners moved Rp 3 % against R2 and tilted VREF by 0.0056 mV/C at ss
 * and ff; twice the width halves that.
-XRPA0 va pa1 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPA1 pa1 pa2 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPA2 pa2 pa3 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPA3 pa3 pa4 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPA4 pa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPB0 vb pb1 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPB1 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPB2 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPB3 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.69 l=1480
-XRPB4 pb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1480
+XRPA0 va pa1 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPA1 pa1 pa2 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPA2 pa2 pa3 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPA3 pa3 pa4 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPA4 pa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPB0 vb pb1 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPB1 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPB2 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPB3 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XRPB4 pb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1800
 
 * wire estimate, array to op-amp inputs
 Cwa va vss 10f

@@ -5,15 +5,17 @@ from bench.measure import MeasureError
 
 R_UNIT = 33.3e3
 R_SEGMENT = 13.0e3
+R_RC_SEGMENT = 16.0e3
 R2 = post_corr.R2_UNITS * R_UNIT + R_SEGMENT
-DESIGN = post_corr.MIRROR_GAIN * R2 / (post_corr.RC_UNITS * R_UNIT)
+DESIGN = post_corr.MIRROR_GAIN * R2 / (post_corr.RC_UNITS * R_UNIT + R_RC_SEGMENT)
 
 
 def corr_text(sink_va, sink_vb=None, drive=None):
     sink_vb = sink_vb or sink_va
     drive = drive or (lambda t: sink_va(t) * R2 / DESIGN)
     return "\n".join(
-        f"corr_point {temp:g} {sink_va(temp)} {sink_vb(temp)} {drive(temp)} {R_UNIT} {R_SEGMENT}"
+        f"corr_point {temp:g} {sink_va(temp)} {sink_vb(temp)} {drive(temp)} {R_UNIT} {R_SEGMENT} "
+        f"{R_RC_SEGMENT}"
         for temp in post_corr.TEMPS)
 
 
