@@ -8,7 +8,7 @@
 * R1, one unit and a segment
 * The segment takes out the PTAT slope that the correction current adds through R2.
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=62
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=61
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
