@@ -31,8 +31,8 @@ XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17.5 units, 4.4 uA at tt: 3.2 uA for the core and 1.2 uA for bgr_lvout's divider, which
-* stays on VREF during cal
+* 17.5 units, 4.4 uA at tt: 3.2 uA for the core with its correction sinks and Rp, and 1.2 uA
+* for bgr_lvout's divider, which stays on VREF during cal
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1

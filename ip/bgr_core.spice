@@ -1,12 +1,13 @@
 * bgr_core: Kuijk bandgap core, pnp 2:16 common centroid, res_high_po unit segments
 .subckt bgr_core vref va vb vss corr_gate corr_casc
 
-* Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt).
 * Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
 * of the calibrated spread is a quarter of that segment's.
 
-* R1, one unit and a segment
-* The segment takes out the PTAT slope that the correction current adds through R2.
+* R1, one unit and a segment, VT ln8 / 1.3 uA at 27 C
+* The correction current adds a PTAT part through R2, so R2/R1 falls to about 8.6. The segment
+* is set for the least worst-corner box TC (calib bench at tt, ss_cold and ff_hot).
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=61
 
@@ -22,10 +23,8 @@ XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a9 a9 a10 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=111
-* The segment makes R2/R1 about 10.38. With Q1 at two units VBE1 sits VT ln2 lower and
-* falls faster, so the PTAT term needs about 0.38 of a unit more to leave no linear tilt
-* over 0 to 85 C in the closed loop with the op-amp's own offset drift (VREF equal at 0
-* and 85 C, box TC 12.4 ppm/C of pure bow at tt, calib bench).
+* R2 sets the correction's gain 4 R2/Rc with bgr_bias's Rc of the same unit. The segment
+* stays from the uncorrected core, where it balanced Q1's VT ln2 lower VBE1.
 
 * R2b, ten units and a short segment in series
 XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -89,9 +88,8 @@ XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * curvature sinks, bgr_bias's correction current times four into VA and VB
-* Unit w=2 l=30 (60 um2) at about 30 nA, moderate inversion, so the two sinks differ by about
-* 0.6 % sigma, within the 1.1 nA the spread allows. Four units a sink against bgr_bias's one
-* give the current gain of 4.
+* Unit w=3 l=20 (60 um2) at 16 to 46 nA, weak to moderate inversion. Four units a sink against
+* bgr_bias's one give the current gain of 4.
 XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSA1 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSA2 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
