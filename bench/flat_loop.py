@@ -59,7 +59,7 @@ def block_lines(title, setup, copy):
         f".include {setup['netlist']}",
         f".include {copy}",
         f"Vsup vdd 0 {setup['vdd']}",
-        "Xbias vdd 0 kick 0 tail out dac 0 flat_ok fg_drive fg bgr_bias_break",
+        "Xbias vdd 0 kick 0 tail out dac 0 flat_ok corr_gate corr_casc fg_drive fg bgr_bias_break",
         "Xtail tail tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Vdac dac dac_d 0",
