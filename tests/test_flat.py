@@ -69,7 +69,7 @@ def test_break_moves_the_drains_on_fg():
     copy = flat_loop.broken_bias((ROOT / "ip/bgr_bias.spice").read_text())
     lines = copy.splitlines()
     assert lines[0].startswith(".subckt bgr_bias_break ")
-    assert lines[0].endswith(" flat_ok fg_drive fg")
+    assert lines[0].endswith(" flat_ok corr_gate corr_casc fg_drive fg")
     drains = [line.split()[1] for line in lines[1:] if line.startswith("XMF")]
     assert drains.count("fg_drive") == 3
     assert drains.count("fg") == 0
