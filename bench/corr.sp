@@ -8,16 +8,14 @@ Xout out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdac dac dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * core with VREF from a source near its balance, so the sinks sit at VA and VB
-Vr vref 0 1.22
+Vr vref 0 1.21
 Xcore vref va vb 0 corr_gate corr_casc bgr_core
 
-* one core resistor unit, the R2 segment and the Rc segment, for the gain's design value
+* one core resistor unit and the R2 segment, for the gain's design value
 Vru ru 0 1
 XRu ru 0 0 sky130_fd_pr__res_high_po w=2.85 l=291
 Vrs rs 0 1
 XRs rs 0 0 sky130_fd_pr__res_high_po w=2.85 l=111
-Vrc rc 0 1
-XRc rc 0 0 sky130_fd_pr__res_high_po w=2.85 l=140
 
 .options reltol=1e-6 vntol=1e-9
 
@@ -26,13 +24,12 @@ set num_threads=1
 foreach temperature 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
   option temp=$temperature
   op
-  let i_va = @m.xcore.xmsa0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsa1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsa2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsa3.msky130_fd_pr__nfet_01v8[id]
-  let i_vb = @m.xcore.xmsb0.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsb1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsb2.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmsb3.msky130_fd_pr__nfet_01v8[id]
+  let i_va = @m.xcore.xmsa0.msky130_fd_pr__nfet_01v8[id]
+  let i_vb = @m.xcore.xmsb0.msky130_fd_pr__nfet_01v8[id]
   let drive = v(xbias.cp) - v(corr_casc)
   let r_unit = -1/i(vru)
   let r_segment = -1/i(vrs)
-  let r_rc_segment = -1/i(vrc)
-  echo "corr_point $temperature $&i_va $&i_vb $&drive $&r_unit $&r_segment $&r_rc_segment"
+  echo "corr_point $temperature $&i_va $&i_vb $&drive $&r_unit $&r_segment"
 end
 .endc
 .end

@@ -13,22 +13,21 @@ from bench import measure  # noqa: E402
 TEMPS = [0.0, 5.0, 10.0, 15.0, 20.0, 25.0, 27.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0, 60.0,
          65.0, 70.0, 75.0, 80.0, 85.0]
 
-# design: R2 is ten core units and the l=111 segment, Rc five units and an l=140 segment, the
-# sinks four times the reference sink, so the gain from the loaded pnp difference to VREF is
-# 4 R2 / Rc
+# design: R2 is ten core units and the l=111 segment, Rc four units, each sink one reference
+# sink, so the gain from the loaded pnp difference to VREF is R2 / Rc
 R2_UNITS = 10
-RC_UNITS = 5
-MIRROR_GAIN = 4
+RC_UNITS = 4
+MIRROR_GAIN = 1
 
-NAMES = ("temp", "i_va", "i_vb", "drive", "r_unit", "r_segment", "r_rc_segment")
+NAMES = ("temp", "i_va", "i_vb", "drive", "r_unit", "r_segment")
 
-# A held generator gives tens of nA at 0 C at every corner; a dead or reversed one gives none
+# A held generator gives about 10 nA at 0 C at every corner; a dead or reversed one gives none
 LIVE_NA = 1.0
 
 
 def corr_points(text):
-    """Temperature, sink currents at VA and VB, pnp difference and the three resistor values."""
-    rows = measure.read_points(text, "corr_point", 7)
+    """Temperature, sink currents at VA and VB, pnp difference and the two resistor values."""
+    rows = measure.read_points(text, "corr_point", 6)
     temps = [row[0] for row in rows]
     if temps != TEMPS:
         raise measure.MeasureError(f"correction points at {temps}, not {TEMPS}")
@@ -53,8 +52,7 @@ def figures(points):
     if drive[-1] <= drive[0]:
         raise measure.MeasureError("pnp difference does not rise from 0 to 85 C")
     r2 = R2_UNITS * points["r_unit"] + points["r_segment"]
-    rc = RC_UNITS * points["r_unit"] + points["r_rc_segment"]
-    design = MIRROR_GAIN * r2 / rc
+    design = MIRROR_GAIN * r2 / (RC_UNITS * points["r_unit"])
     nominal = TEMPS.index(27.0)
     swing = (r2[-1] * common[-1] - r2[0] * common[0]) / (drive[-1] - drive[0])
     pointwise = (r2 * common / drive / design - 1) * 100

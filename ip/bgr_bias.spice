@@ -31,8 +31,8 @@ XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17.5 units, 4.4 uA at tt: 3.2 uA for the core with its correction sinks and Rp, and 1.2 uA
-* for bgr_lvout's divider, which stays on VREF during cal
+* 17.5 units, 4.4 uA at tt: 3.1 uA for the core with its correction sinks and 1.2 uA for
+* bgr_lvout's divider, which stays on VREF during cal
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, a few mV drop, pA off-state leak into vref
 Xinv cal vss vss vdd vdd cal_n sky130_fd_sc_hd__inv_1
@@ -133,15 +133,12 @@ XQCF1 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF2 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF3 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Rc, five core units and a segment, so the gain 4 R2/Rc follows one material and width
-* Rc is five times the PTAT pnp's emitter resistance; its length is set for the least bow of
-* VREF (scratch deck of the core, tt).
+* Rc, four core units, so the gain R2/Rc follows one material and width
+* Rc is 3.4 times the PTAT pnp's emitter resistance, so re's drift hardly moves the gain.
 XRC0 cp rc1 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC1 rc1 rc2 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC2 rc2 rc3 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XRC3 rc3 rc4 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XRC4 rc4 rc5 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XRC5 rc5 cx vss sky130_fd_pr__res_high_po w=2.85 l=140
+XRC3 rc3 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
 
 * hold loop, cx at the flat pnp's VBE while the reference sink takes Ic
 * lvt pair in weak inversion for the VBE-level inputs, 2000 um2 a side for about 0.1 mV
@@ -186,7 +183,7 @@ XMGS2 gs2 corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=
 XMGR1 cr cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMGR2 cp cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* reference sink, one unit of the core's sinks, cascoded as they are
+* reference sink, the core's sink unit, cascoded as they are
 XMGC cx corr_casc gs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGS gs corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

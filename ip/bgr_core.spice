@@ -5,11 +5,11 @@
 * Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
 * of the calibrated spread is a quarter of that segment's.
 
-* R1, one unit and a segment, VT ln8 / 1.3 uA at 27 C
-* The correction current adds a PTAT part through R2, so R2/R1 falls to about 8.6. The segment
+* R1, one unit and a segment, VT ln8 / 1.5 uA at 27 C
+* The correction current adds a PTAT part through R2, so R2/R1 falls to about 9.4. The segment
 * is set for the least worst-corner box TC (calib bench at tt, ss_cold and ff_hot).
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=61
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=36
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -23,7 +23,7 @@ XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a9 a9 a10 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=111
-* R2 sets the correction's gain 4 R2/Rc with bgr_bias's Rc of the same unit. The segment
+* R2 sets the correction's gain R2/Rc with bgr_bias's Rc of the same unit. The segment
 * stays from the uncorrected core, where it balanced Q1's VT ln2 lower VBE1.
 
 * R2b, ten units and a short segment in series
@@ -87,35 +87,16 @@ XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* curvature sinks, bgr_bias's correction current times four into VA and VB
-* Unit w=3 l=20 (60 um2) at 16 to 46 nA, weak to moderate inversion. Four units a sink against
-* bgr_bias's one give the current gain of 4.
+* curvature sinks, one unit of bgr_bias's reference sink each, w=3 l=20 (60 um2) at 10 to 30 nA
+* The correction is partial: at a gain of 4 its mismatch (2.6 mV sigma at VREF over ten draws,
+* corr bench) took more than the calibrated spread leaves for it, and one unit a sink brings
+* it near 0.7 mV.
 XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSA1 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSA2 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSA3 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSB0 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSB1 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSB2 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSB3 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascodes on the flat pnp's VBE, as in bgr_bias, so both ends of the mirror see one drain voltage
 * and VA's drift over temperature does not reach the current
-XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* Rp, five w=0.69 l=1800 segments a side (4.2 MOhm), scales VBE1 so VREF returns above 1.17 V
-* At w=0.35 the kit's corners moved Rp 3 % against R2 and tilted VREF by 0.0056 mV/C at ss
-* and ff; twice the width halves that.
-XRPA0 va pa1 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPA1 pa1 pa2 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPA2 pa2 pa3 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPA3 pa3 pa4 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPA4 pa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPB0 vb pb1 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPB1 pb1 pb2 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPB2 pb2 pb3 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPB3 pb3 pb4 vss sky130_fd_pr__res_high_po w=0.69 l=1800
-XRPB4 pb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=1800
+XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimate, array to op-amp inputs
 Cwa va vss 10f

@@ -5,17 +5,15 @@ from bench.measure import MeasureError
 
 R_UNIT = 33.3e3
 R_SEGMENT = 13.0e3
-R_RC_SEGMENT = 16.0e3
 R2 = post_corr.R2_UNITS * R_UNIT + R_SEGMENT
-DESIGN = post_corr.MIRROR_GAIN * R2 / (post_corr.RC_UNITS * R_UNIT + R_RC_SEGMENT)
+DESIGN = post_corr.MIRROR_GAIN * R2 / (post_corr.RC_UNITS * R_UNIT)
 
 
 def corr_text(sink_va, sink_vb=None, drive=None):
     sink_vb = sink_vb or sink_va
     drive = drive or (lambda t: sink_va(t) * R2 / DESIGN)
     return "\n".join(
-        f"corr_point {temp:g} {sink_va(temp)} {sink_vb(temp)} {drive(temp)} {R_UNIT} {R_SEGMENT} "
-        f"{R_RC_SEGMENT}"
+        f"corr_point {temp:g} {sink_va(temp)} {sink_vb(temp)} {drive(temp)} {R_UNIT} {R_SEGMENT}"
         for temp in post_corr.TEMPS)
 
 
@@ -38,9 +36,9 @@ def test_design_gain_known_answer():
 
 
 def test_constant_offset_moves_the_points_but_not_the_swing():
-    # the hold loop 0.1 mV off: the drive reads 0.1 mV more at every temperature
+    # the hold loop 0.3 mV off: the drive reads 0.3 mV more at every temperature
     sink = lambda t: 100e-9 + 1e-9 * t  # noqa: E731
-    result = figures(corr_text(sink, drive=lambda t: sink(t) * R2 / DESIGN + 1e-4))
+    result = figures(corr_text(sink, drive=lambda t: sink(t) * R2 / DESIGN + 3e-4))
     assert result["corr_gain_dev_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["corr_gain_point_dev_pct"] < -1
 
