@@ -13,10 +13,10 @@ from bench import measure  # noqa: E402
 TEMPS = [0.0, 5.0, 10.0, 15.0, 20.0, 25.0, 27.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0, 60.0,
          65.0, 70.0, 75.0, 80.0, 85.0]
 
-# design: R2 is ten core units and the l=111 segment, Rc four units, each sink one reference
+# design: R2 is ten core units and the l=111 segment, Rc five units, each sink one reference
 # sink, so the gain from the loaded pnp difference to VREF is R2 / Rc
 R2_UNITS = 10
-RC_UNITS = 4
+RC_UNITS = 5
 MIRROR_GAIN = 1
 
 NAMES = ("temp", "i_va", "i_vb", "drive", "r_unit", "r_segment")

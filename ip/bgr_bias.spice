@@ -133,12 +133,13 @@ XQCF1 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF2 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQCF3 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Rc, four core units, so the gain R2/Rc follows one material and width
-* Rc is 3.4 times the PTAT pnp's emitter resistance, so re's drift hardly moves the gain.
+* Rc, five core units, so the gain R2/Rc follows one material and width
+* Rc is four times the PTAT pnp's emitter resistance, so re's drift hardly moves the gain.
 XRC0 cp rc1 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC1 rc1 rc2 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XRC2 rc2 rc3 vss sky130_fd_pr__res_high_po w=2.85 l=291
-XRC3 rc3 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC3 rc3 rc4 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC4 rc4 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
 
 * hold loop, cx at the flat pnp's VBE while the reference sink takes Ic
 * lvt pair in weak inversion for the VBE-level inputs, 2000 um2 a side for about 0.1 mV

@@ -6,10 +6,10 @@
 * of the calibrated spread is a quarter of that segment's.
 
 * R1, one unit and a segment, VT ln8 / 1.5 uA at 27 C
-* The correction current adds a PTAT part through R2, so R2/R1 falls to about 9.4. The segment
+* The correction current adds a PTAT part through R2, so R2/R1 falls to about 9.7. The segment
 * is set for the least worst-corner box TC (calib bench at tt, ss_cold and ff_hot).
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=27
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=22
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -87,10 +87,9 @@ XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* curvature sinks, one unit of bgr_bias's reference sink each, w=3 l=20 (60 um2) at 10 to 30 nA
-* The correction is partial: at a gain of 4 its mismatch (2.6 mV sigma at VREF over ten draws,
-* corr bench) took more than the calibrated spread leaves for it, and one unit a sink brings
-* it near 0.7 mV.
+* curvature sinks, one unit of bgr_bias's reference sink each, w=3 l=20 (60 um2) at 18 to 50 nA
+* The correction is partial: at four units a sink its mismatch (2.6 mV sigma at VREF over ten
+* draws, corr bench) took more than the 0.8 mV the calibrated spread leaves for it.
 XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSB0 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascodes on the flat pnp's VBE, as in bgr_bias, so both ends of the mirror see one drain voltage
