@@ -9,7 +9,7 @@
 * The correction current adds a PTAT part through R2, so R2/R1 falls to about 9.7. The segment
 * is set for the least worst-corner box TC (calib bench at tt, ss_cold and ff_hot).
 XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
-XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=22
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=20.6
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
