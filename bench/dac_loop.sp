@@ -38,6 +38,9 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .nodeset v(kick)={ns_kick} v(ibias_tail)={ns_tail_ref} v(ibias_out)={ns_out_ref}
 .nodeset v(xamp.out1)={ns_out1} v(xamp.diode)={ns_diode} v(xamp.tail)={ns_tail}
 .nodeset v(xamp.out)={ns_out}
+* correction generator near its operating point, so each fresh op starts with the hold loop closed
+.nodeset v(corr_gate)=0.55 v(corr_casc)=0.63 v(xbias.cx)=0.63 v(xbias.cp)=0.64 v(xbias.fg)=0.7
+.nodeset v(xbias.gd)=0.56 v(xbias.gt)=0.25 v(xbias.na)=0.37 v(xbias.nb)=0.37 v(xbias.vcas)=0.85
 
 .control
 set num_threads=1

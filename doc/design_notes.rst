@@ -506,3 +506,12 @@ sim signoff/bandgap.toml`` at the corner named, with ``--samples 0`` unless said
   ten draws (9.2 and 9.9 ppm/C at tt and ss_cold).
 
 The fractional R2 stays in the core (its l=111 segment), and R1 has a segment of its own.
+
+Trim DAC loop bench with the correction generator
+-------------------------------------------------
+
+Each code of ``dac_loop`` is a fresh operating point from the neighbour's loop nodes. With the
+correction generator in bgr_bias, the gmin steps failed at four codes and code 0 landed on a
+false solution at 0.879 V (``dac_loop`` at tt on commit 8153016), so the post refused the run.
+The deck now sets the generator's nodes near their operating point as well, and code 0 solves
+at 1.050 V with no retry (0.022 LSB worst step, same command, commit after 8153016).
