@@ -514,4 +514,5 @@ Each code of ``dac_loop`` is a fresh operating point from the neighbour's loop n
 correction generator in bgr_bias, the gmin steps failed at four codes and code 0 landed on a
 false solution at 0.879 V (``dac_loop`` at tt on commit 8153016), so the post refused the run.
 The deck now sets the generator's nodes near their operating point as well, and code 0 solves
-at 1.050 V with no retry (0.022 LSB worst step, same command, commit after 8153016).
+at 1.050 V with no retry (0.022 LSB worst step, same command; the deck change is commit
+28a5886).
