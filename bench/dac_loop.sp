@@ -20,12 +20,12 @@ Vcal cloop 0 0
 Rcal cloop cal 1k
 
 * op-amp closed around the core, with its own bias and start-up
-Xbias vdd 0 kick cal ibias_tail ibias_out idac vref flat_ok bgr_bias
+Xbias vdd 0 kick cal ibias_tail ibias_out idac vref flat_ok corr_gate corr_casc bgr_bias
 Xstart vdd 0 vref kick por_n flat_ok bgr_startup
 Xlv vdd 0 vref kick 0 vref_lv bgr_lvout
 Xamp vdd 0 va vb vref ibias_tail ibias_out idac cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
 + bgr_opamp
-Xcore vref va vb 0 bgr_core
+Xcore vref va vb 0 corr_gate corr_casc bgr_core
 Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * Each code is solved in a freshly parsed circuit (alterparam, then reset) from the loop nodes
@@ -38,6 +38,9 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .nodeset v(kick)={ns_kick} v(ibias_tail)={ns_tail_ref} v(ibias_out)={ns_out_ref}
 .nodeset v(xamp.out1)={ns_out1} v(xamp.diode)={ns_diode} v(xamp.tail)={ns_tail}
 .nodeset v(xamp.out)={ns_out}
+* correction generator near its operating point, so each fresh op starts with the hold loop closed
+.nodeset v(corr_gate)=0.55 v(corr_casc)=0.63 v(xbias.cx)=0.63 v(xbias.cp)=0.64 v(xbias.fg)=0.7
+.nodeset v(xbias.gd)=0.56 v(xbias.gt)=0.25 v(xbias.na)=0.37 v(xbias.nb)=0.37 v(xbias.vcas)=0.85
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * bgr_bias: weak-inversion beta multiplier, flat trim reference, pfet mirror outputs and the vref hold source
-.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold flat_ok
+.subckt bgr_bias vdd vss kick cal ibias_tail ibias_out idac ihold flat_ok corr_gate corr_casc
 
 * beta multiplier, K = 8, kick is the pfet gate line
 XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -32,8 +32,8 @@ XMO ibias_out kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4 m=4 ad=0.29 as
 * hold source, on while cal is high
 XMH hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=17 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHh hs kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17.5 units, 4.4 uA at tt (3.6 at ss_cold, 5.9 at ff_hot): 3.2 uA for the core and 1.2 uA
-* for bgr_lvout's divider, which stays on VREF during cal. Its VSD is 0.44 V at ss, 85 C, 1.71 V,
+* 17.5 units, 4.4 uA at tt (3.6 at ss_cold, 5.9 at ff_hot): 3.1 uA for the core with its
+* correction sinks and 1.2 uA for bgr_lvout's divider, which stays on VREF during cal. Its VSD is 0.44 V at ss, 85 C, 1.71 V,
 * 0.18 V above the 0.26 V it needs there.
 XMS ihold cal_n hs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * series switch, W/L 40, so it drops 8 to 17 mV over the corners and at ss, 85 C, 1.71 V and
@@ -142,6 +142,97 @@ XMFR2 fr ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 Xinvf1 fw vss vss vdd vdd flat_low sky130_fd_sc_hd__inv_1
 Xinvf2 flat_low vss vss vdd vdd flat_ok sky130_fd_sc_hd__inv_1
 
+* curvature generator: Ic = (VBE at a PTAT current - VBE at the flat current) / Rc
+* Both pnp currents are copies of the flat loop's, so its error scales them together. The copies
+* are the loop's own stacked unit, so they follow its branches over supply and corner.
+
+* PTAT side, a replica of the flat loop's branch A at twice its current, three pnp units
+* Half of RFA would leave exactly the loop's PTAT part in the pnp; 2.3 segments give the least
+* bow of VREF (scratch deck of the core, tt), because the flat current itself bows.
+XMCP0a cp0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP0b cp fg cp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP1a cp1 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP1b cp fg cp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP2a cp2 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP2b cp fg cp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP3a cp3 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP3b cp fg cp3 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQCP0 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCP1 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCP2 vss vss cp sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRCP0 cp rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRCP1 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.35 l=849
+XRCP2 rcp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=255
+
+* flat side, three copies into four pnp units
+* With three units on the PTAT side the pnp difference is about 5 mV at 0 C and 12 mV at
+* 85 C, so Ic stays positive at every corner and the sinks never source.
+XMCF0a cf0 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCF0b corr_casc fg cf0 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCF1a cf1 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCF1b corr_casc fg cf1 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCF2a cf2 fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCF2b corr_casc fg cf2 vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQCF0 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF1 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF2 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQCF3 vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Rc, five core units, so the gain R2/Rc follows one material and width
+* Rc is four times the PTAT pnp's emitter resistance, so re's drift hardly moves the gain.
+XRC0 cp rc1 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC1 rc1 rc2 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC2 rc2 rc3 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC3 rc3 rc4 vss sky130_fd_pr__res_high_po w=2.85 l=291
+XRC4 rc4 cx vss sky130_fd_pr__res_high_po w=2.85 l=291
+
+* hold loop, cx at the flat pnp's VBE while the reference sink takes Ic
+* lvt pair in weak inversion for the VBE-level inputs, 2000 um2 a side for about 0.1 mV
+XMGA0 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA1 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA2 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGA3 na cx gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB0 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB1 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB2 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGB3 nb corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMGT gt ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGT1 gt ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two XM1 units, 0.25 uA for the pair and 0.25 uA from the cascode bias diode
+
+* cascodes, because the lvt pair alone has a gain near 140 and left cx 0.4 to 0.7 mV off
+* The bias diode has 1/80 of the cascodes' W/L at twice their current, so the pair keeps about
+* 0.15 V across it.
+XMGAC gd vcas na vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGBC corr_gate vcas nb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGD vcas vcas gt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGV vcas kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pfet mirror load, degenerated about 2.5 times by 1 MOhm so its Vth mismatch counts less
+* Each side is a self-cascode: the wide drain-side device holds the narrow one 0.1 V into
+* saturation, so a volt of supply moves the hold offset by 0.2 mV at tt (0.6 mV with plain
+* devices, which cost 3 dB of the 1 kHz supply rejection at ss_cold).
+XMGL1 gl1 gd gls1 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL1s gd gd gl1 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL2 gl2 gd gls2 vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMGL2s corr_gate gd gl2 vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRGL1 vdd gls1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRGL2 vdd gls2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XCG corr_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 1 pF beside the sinks' gates, the loop's dominant pole
+
+* Ic returned into cp, so the pnp there keeps the replica's PTAT current
+* Without it Ic (20 to 60 nA) came out of the PTAT pnp and the correction reached 40 % of the
+* bow at any gain.
+XMGC2 cr corr_casc gs2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGS2 gs2 corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGR1 cr cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMGR2 cp cr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* reference sink, the core's sink unit, cascoded as they are
+XMGC cx corr_casc gs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGS gs corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * wire estimate, mirror gate line and the output lines to the op-amp
 Cwk kick vss 10f
 Cwg ng vss 5f
@@ -155,4 +246,13 @@ Cwfg fg vss 10f
 Cwfa fa vss 5f
 Cwfb fb vss 5f
 Cwfk flat_ok vss 10f
+
+* wire estimate, correction generator
+Cwcp cp vss 5f
+Cwcx cx vss 5f
+Cwgd gd vss 5f
+Cwgv vcas vss 5f
+Cwcr cr vss 5f
+Cwgl1 gl1 vss 2f
+Cwgl2 gl2 vss 2f
 .ends bgr_bias

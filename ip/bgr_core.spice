@@ -1,12 +1,15 @@
 * bgr_core: Kuijk bandgap core, pnp 2:16 common centroid, res_high_po unit segments
-.subckt bgr_core vref va vb vss
+.subckt bgr_core vref va vb vss corr_gate corr_casc
 
-* Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt), so R1 = VT ln8 / 1.6 uA at 27 C.
+* Unit segment res_high_po w=2.85 l=291 (33.3 kOhm at tt).
 * Sixteen times the area of a w=0.69 l=72 segment at about the same value, so the R2/R1 term
 * of the calibrated spread is a quarter of that segment's.
 
-* R1, one unit
-XR1 vb ve vss sky130_fd_pr__res_high_po w=2.85 l=291
+* R1, one unit and a segment, VT ln8 / 1.5 uA at 27 C
+* The correction current adds a PTAT part through R2, so R2/R1 falls to about 9.7. The segment
+* is set for the least worst-corner box TC (calib bench at tt, ss_cold and ff_hot).
+XR1 vb r1f vss sky130_fd_pr__res_high_po w=2.85 l=291
+XR1f r1f ve vss sky130_fd_pr__res_high_po w=2.85 l=20.6
 
 * R2a, ten units and a short segment in series
 XR2a0 vref a1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -20,10 +23,8 @@ XR2a7 a7 a8 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a8 a8 a9 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2a9 a9 a10 vss sky130_fd_pr__res_high_po w=2.85 l=291
 XR2af a10 va vss sky130_fd_pr__res_high_po w=2.85 l=111
-* The segment makes R2/R1 about 10.38. With Q1 at two units VBE1 sits VT ln2 lower and
-* falls faster, so the PTAT term needs about 0.38 of a unit more to leave no linear tilt
-* over 0 to 85 C in the closed loop with the op-amp's own offset drift (VREF equal at 0
-* and 85 C, box TC 12.4 ppm/C of pure bow at tt, calib bench).
+* R2 sets the correction's gain R2/Rc with bgr_bias's Rc of the same unit. The segment
+* stays from the uncorrected core, where it balanced Q1's VT ln2 lower VBE1.
 
 * R2b, ten units and a short segment in series
 XR2b0 vref b1 vss sky130_fd_pr__res_high_po w=2.85 l=291
@@ -86,8 +87,22 @@ XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* curvature sinks, one unit of bgr_bias's reference sink each, w=3 l=20 (60 um2) at 18 to 50 nA
+* The correction is partial: at four units a sink its mismatch (2.6 mV sigma at VREF over ten
+* draws, corr bench) took more than the 0.8 mV the calibrated spread leaves for it.
+XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSB0 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascodes on the flat pnp's VBE, as in bgr_bias, so both ends of the mirror see one drain voltage
+* and VA's drift over temperature does not reach the current
+XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire estimate, array to op-amp inputs
 Cwa va vss 10f
 Cwb vb vss 10f
 Cwr vref vss 20f
+
+* wire estimate, correction lines from bgr_bias
+Cwcg corr_gate vss 15f
+Cwcc corr_casc vss 15f
 .ends bgr_core
