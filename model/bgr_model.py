@@ -158,7 +158,7 @@ def fit_resistor(temps, values, t0=27.0):
 # loop
 
 def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2=1.0,
-               r2_extra=0.0):
+               r2_extra=0.0, rpa=np.inf, rpb=np.inf, sink_a=0.0, sink_b=0.0):
     """Branch currents, VA, VB and VREF of the loop that holds VA - VB = offset.
 
     Q1 (two units) sits under R2a and Q2 (sixteen units) under R2b and R1, so
@@ -174,6 +174,12 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     the mean saturation current of the Q1 and the Q2 units, and r2_extra is the short
     segment that each R2 string carries beyond its whole units, in units. Every argument
     broadcasts.
+
+    With the curvature correction, Rp (rpa, rpb, in resistor units at the temperature) runs
+    from VA and from VB to vss, and the sinks draw sink_a and sink_b (A) there, so each R2
+    string also carries V/Rp and its sink:
+
+        (R2a) (I1 + VA/Rpa + Isa) - (R2b) (I2 + VB/Rpb + Isb) + Vos = 0
     """
     nvt = pnp.ideality(temp) * thermal_voltage(temp)
     segment = unit.resistance(temp)
@@ -183,9 +189,14 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     log_is1 = pnp.log_saturation(temp) + np.log(Q1_UNITS * np.asarray(q1, dtype=float))
     log_is2 = pnp.log_saturation(temp) + np.log(Q2_UNITS * np.asarray(q2, dtype=float))
     offset = np.asarray(offset, dtype=float)
+    load_a = 1 / (np.asarray(rpa, dtype=float) * segment)
+    load_b = 1 / (np.asarray(rpb, dtype=float) * segment)
+    sink_a = np.asarray(sink_a, dtype=float)
+    sink_b = np.asarray(sink_b, dtype=float)
 
     shape = np.broadcast_shapes(np.shape(nvt), top_a.shape, top_b.shape, bottom.shape,
-                                log_is1.shape, log_is2.shape, offset.shape)
+                                log_is1.shape, log_is2.shape, offset.shape, load_a.shape,
+                                load_b.shape, sink_a.shape, sink_b.shape)
     start = np.log(nvt * np.log(Q2_UNITS / Q1_UNITS) / bottom)
     x = np.broadcast_to(start, shape).copy()
     y = x.copy()
@@ -193,10 +204,13 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     # Newton on the log of the branch currents
     for _ in range(60):
         i1, i2 = np.exp(x), np.exp(y)
+        va = nvt * (x - log_is1)
         f1 = nvt * (x - log_is1 - y + log_is2) - bottom * i2 - offset
-        f2 = top_a * i1 - top_b * i2 + offset
+        f2 = (top_a * (i1 + va * load_a + sink_a) - top_b * (i2 + (va - offset) * load_b + sink_b)
+              + offset)
         j11, j12 = nvt, -nvt - bottom * i2
-        j21, j22 = top_a * i1, -top_b * i2
+        j21 = top_a * i1 + nvt * (top_a * load_a - top_b * load_b)
+        j22 = -top_b * i2
         det = j11 * j22 - j12 * j21
         dx = np.clip((f1 * j22 - f2 * j12) / det, -1, 1)
         dy = np.clip((j11 * f2 - j21 * f1) / det, -1, 1)
@@ -208,7 +222,8 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
 
     i1, i2 = np.exp(x), np.exp(y)
     va = nvt * (x - log_is1)
-    return {"vref": va + top_a * i1, "va": va, "vb": va - offset, "i1": i1, "i2": i2}
+    return {"vref": va + top_a * (i1 + va * load_a + sink_a), "va": va, "vb": va - offset,
+            "i1": i1, "i2": i2}
 
 
 def ptat_term(pnp, unit, temp, r2_extra=0.0):

@@ -82,6 +82,39 @@ def test_closed_form_with_mismatch():
     assert loop["vref"] == pytest.approx(expected, abs=1e-12)
 
 
+def test_rp_and_sinks_by_node_equations():
+    # Rp of 80 units from VA and VB, sinks of 40 and 45 nA: each R2 string carries its branch,
+    # V/Rp and its sink, and VREF - VA equals VREF - VB plus the offset
+    pnp, unit = ideal_pnp(), flat_resistor()
+    loop = model.solve_loop(pnp, unit, 27.0, 0.5e-3, rpa=80.0, rpb=80.0, sink_a=40e-9,
+                            sink_b=45e-9)
+    r2, rp = 10 * 50e3, 80 * 50e3
+    top_a = r2 * (loop["i1"] + loop["va"] / rp + 40e-9)
+    top_b = r2 * (loop["i2"] + loop["vb"] / rp + 45e-9)
+    assert loop["vref"] == pytest.approx(loop["va"] + top_a, abs=1e-12)
+    assert loop["vref"] == pytest.approx(loop["vb"] + top_b, abs=1e-12)
+    vt = model.thermal_voltage(27.0)
+    delta_vbe = vt * math.log(8 * loop["i1"] / loop["i2"])
+    assert delta_vbe - loop["i2"] * 50e3 == pytest.approx(0.5e-3, abs=1e-12)
+
+
+def test_rp_scales_vbe_and_sinks_add_r2_times_current():
+    # with matched sinks, VREF = VBE1 (1 + R2/Rp) + (R2/R1) VT ln 8 + R2 Is to first order
+    pnp, unit = ideal_pnp(), flat_resistor()
+    plain = model.solve_loop(pnp, unit, 27.0)
+    scaled = model.solve_loop(pnp, unit, 27.0, rpa=80.0, rpb=80.0)
+    assert scaled["i1"] == pytest.approx(plain["i1"], rel=1e-9)
+    assert scaled["vref"] - plain["vref"] == pytest.approx(plain["va"] / 8, rel=1e-9)
+    sunk = model.solve_loop(pnp, unit, 27.0, sink_a=30e-9, sink_b=30e-9)
+    assert sunk["vref"] - plain["vref"] == pytest.approx(500e3 * 30e-9, rel=1e-9)
+    # a sink at VB alone raises VREF by more than R2 Is, one at VA alone lowers it, and for
+    # small currents the two add up to the matched pair's R2 Is
+    at_a = model.solve_loop(pnp, unit, 27.0, sink_a=3e-9)["vref"] - plain["vref"]
+    at_b = model.solve_loop(pnp, unit, 27.0, sink_b=3e-9)["vref"] - plain["vref"]
+    assert at_b > 500e3 * 3e-9 > 0 > at_a
+    assert at_a + at_b == pytest.approx(500e3 * 3e-9, rel=1e-2)
+
+
 def test_one_code_step_off_gives_about_four_and_a_half_mv():
     pnp, unit = ideal_pnp(), flat_resistor()
     lsb = 0.375e-3
