@@ -39,8 +39,9 @@ def load(path):
             "pnp": model.Pnp(**data["pnp"]),
             "unit": model.Resistor(**data["resistor"]),
             "sigmas": model.Sigmas(**data["sigmas"]),
+            "correction": model.Correction(**data["correction"]),
         }
-        for name in ("corner_temp", "lsb", "vos_mid", "draws", "seed", "code", "r2_extra"):
+        for name in ("corner_temp", "lsb", "vos_mid", "draws", "seed", "code"):
             setting[name] = data[name]
         for name in ("beta_temp", "beta", "temps", "vos_mid_swept", "lsb_swept", "transistor_vref"):
             setting[name] = measure.finite(data[name], name)
@@ -61,10 +62,10 @@ def draw(setting):
         parts = model.calibrated_parts(setting["pnp"], setting["unit"], setting["corner_temp"],
                                        setting["sigmas"], setting["vos_mid"], setting["lsb"],
                                        beta_at, int(setting["draws"]), int(setting["seed"]),
-                                       setting["r2_extra"])
+                                       setting["correction"])
         curves = model.held_curves(setting["pnp"], setting["unit"], temps, parts,
                                    setting["vos_mid_swept"], setting["lsb_swept"], beta,
-                                   setting["r2_extra"])
+                                   setting["correction"])
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
     return parts, curves

@@ -73,9 +73,10 @@ def subcircuits(text):
     return cells
 
 
-def kit_devices(text, cell, prefix):
-    """Every kit MOSFET inside an instance of a cell, through the cell's own subcircuits, with
-    the ngspice path of its model instance and its nets as the cell names them."""
+def kit_devices(text, cell, prefix, kinds=("fet",)):
+    """Every kit MOSFET (or other kit device named in kinds: "pnp", "res_high_po") inside an
+    instance of a cell, through the cell's own subcircuits, with the ngspice path of its model
+    instance and its nets as the cell names them."""
     cells = subcircuits(text)
     if cell not in cells:
         raise measure.MeasureError(f"no .subckt {cell} in the netlist")
@@ -88,20 +89,30 @@ def kit_devices(text, cell, prefix):
             plain = [word for word in words[1:] if "=" not in word]
             kind = plain[-1]
             pins = [nets.get(pin, f"{path}{pin}") for pin in plain[:-1]]
+            if kind.startswith("sky130_fd_sc_"):
+                continue
             if kind in cells:
                 walk(kind, f"{path}{words[0]}.".lower(), dict(zip(cells[kind]["ports"], pins)))
                 continue
-            if not (kind.startswith("sky130_fd_pr__") and "fet" in kind and len(pins) == 4):
+            if not kind.startswith("sky130_fd_pr__"):
+                continue
+            family = next((family for family in kinds if family in kind), None)
+            if family is None or (family == "fet") != (len(pins) == 4):
                 continue
             parameters = dict(word.split("=", 1) for word in words if "=" in word)
             try:
                 size = {key: float(parameters.get(key, "1")) for key in ("w", "l", "mult")}
             except ValueError as error:
                 raise measure.MeasureError(f"{words[0]} in {name}: {error}") from error
+            letter = {"fet": "m", "pnp": "q", "res_high_po": "r"}[family]
+            instance = f"{path}{words[0]}".lower()
+            model_path = (f"@r.{prefix}.{instance}.rbody" if family == "res_high_po"
+                          else f"@{letter}.{prefix}.{instance}.{letter}{kind}".lower())
             devices.append({
-                "path": f"@m.{prefix}.{path}{words[0]}.m{kind}".lower(),
+                "path": model_path,
+                "family": family,
                 "type": kind[len("sky130_fd_pr__"):],
-                "drain": pins[0], "gate": pins[1], "source": pins[2],
+                "drain": pins[0], "gate": pins[1], "source": pins[2] if len(pins) > 2 else "",
                 **size,
             })
 
@@ -186,15 +197,18 @@ SERVO_GAIN = 100
 TARGET_TOLERANCE = 1e-3
 
 
-def loop_targets(pnp, unit, temps, r2_extra=0.0):
+def loop_targets(pnp, unit, temps, correction=model.NO_CORRECTION):
     """Closed-loop VA, VREF and core current of the model with no offset, which set the
-    op-amp block's common mode, output level and load."""
+    op-amp block's common mode, output level and load. The core's current is what its two R2
+    strings carry from VREF."""
+    temps = np.asarray(temps, dtype=float)
     try:
-        loop = model.solve_loop(pnp, unit, np.asarray(temps, dtype=float), r2_extra=r2_extra)
+        loop = model.corrected_loop(pnp, unit, temps, correction)
     except model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from error
-    return {"temp": list(temps), "va": loop["va"], "vref": loop["vref"],
-            "current": loop["i1"] + loop["i2"]}
+    r2 = (model.R2_UNITS + correction.r2_extra) * unit.resistance(temps)
+    current = 2 * loop["vref"] / r2 - (loop["va"] + loop["vb"]) / r2
+    return {"temp": list(temps), "va": loop["va"], "vref": loop["vref"], "current": current}
 
 
 def top_instance(cell, renamed, top=ROOT / "ip" / "bgr_top.spice"):
@@ -370,6 +384,192 @@ def lvout_sigmas(lvout, vref):
     return ratio, lvout_model.offset_sigma(devices, gm_input)
 
 
+# curvature correction: generator and sinks at the corner
+
+CORE = ROOT / "ip" / "bgr_core.spice"
+
+# steps of the mismatch probes: Vth of a MOSFET, IS of a pnp unit and a resistor's body
+VTH_STEP = 1e-3
+RELATIVE_STEP = 0.01
+
+
+def core_segments(path=CORE):
+    """Instance names of the core's short R1 segment and of one side's Rp segments, empty where
+    the core has none. A segment string is XR1f, XRPA0, XRPA1 and so on."""
+    cells = subcircuits(pathlib.Path(path).read_text())
+    body = cells.get("bgr_core", {"body": []})["body"]
+    names = [words[0] for words in body]
+    r1 = [name for name in names if name.upper() == "XR1F"]
+    rp_a = [name for name in names if name.upper().startswith("XRPA")]
+    rp_b = [name for name in names if name.upper().startswith("XRPB")]
+    if len(rp_a) != len(rp_b):
+        raise measure.MeasureError(f"{path}: Rp has {len(rp_a)} segments at VA, {len(rp_b)} at VB")
+    sizes = {device_size(path, name)[1:] for name in rp_a + rp_b}
+    if len(sizes) > 1:
+        raise measure.MeasureError(f"{path}: Rp segments differ in size {sorted(sizes)}")
+    return r1, rp_a
+
+
+def mismatch_probes(text):
+    """The devices whose mismatch moves the correction: every kit device of bgr_bias and the
+    MOSFETs of bgr_core (its sinks), each with the parameter to step and its sigma in units of
+    that step. The core's pnps and R2/R1 strings are the model's own draws, and Rp has its own."""
+    probes = []
+    devices = (kit_devices(text, "bgr_bias", "xbias", ("fet", "pnp", "res_high_po"))
+               + kit_devices(text, "bgr_core", "xcore"))
+    for device in devices:
+        if device["family"] == "fet":
+            if device["type"] not in model.VTH_MISMATCH:
+                raise measure.MeasureError(f"{device['path']}: no mismatch coefficient for {device['type']}")
+            sigma = model.vth_sigma(device["type"], device["w"] * device["mult"], device["l"])
+            probes.append({"path": device["path"], "parameter": "delvto", "step": VTH_STEP,
+                           "relative": False, "sigma_steps": sigma / VTH_STEP})
+        elif device["family"] == "pnp":
+            probes.append({"path": device["path"], "parameter": "area", "step": RELATIVE_STEP,
+                           "relative": True, "sigma_steps": model.PNP_IS_MISMATCH / RELATIVE_STEP})
+        else:
+            probes.append({"path": device["path"], "parameter": "r", "step": RELATIVE_STEP,
+                           "relative": True, "sigma_steps": None, "w": device["w"],
+                           "l": device["l"]})
+    return probes
+
+
+def sink_expressions(text):
+    """ngspice expressions of the correction's currents into VA and VB: the drain currents of
+    the core's MOSFETs that hang from each node. None for a core without sinks."""
+    devices = kit_devices(text, "bgr_core", "xcore")
+    sums = {}
+    for node in ("va", "vb"):
+        paths = [device["path"] for device in devices if device["drain"] == node]
+        sums[node] = " + ".join(f"{path}[id]" for path in paths) if paths else None
+    if (sums["va"] is None) != (sums["vb"] is None):
+        raise measure.MeasureError("bgr_core: a correction sink at one of VA and VB only")
+    return sums
+
+
+def corr_deck(setup, temps, vref, probes, sinks):
+    """bgr_bias and bgr_core as bgr_top wires them, VREF from a source at the transistors'
+    level at each temperature, the op-amp's bias lines on diodes. The sink currents at every
+    temperature, then at each block temperature with every probe stepped in turn."""
+    vdd = setup["vdd"]
+    lines = [
+        "curvature generator and the core's sinks",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        circuit.TIGHT,
+        f"Vsup vdd 0 {vdd}",
+        "Vcal cal 0 0",
+        top_instance("bgr_bias", {}),
+        "Xtail ibias_tail ibias_tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xout ibias_out ibias_out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xdac idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"Vref vref 0 {vref[0]:.6f}",
+        top_instance("bgr_core", {}),
+        ".control",
+        "set num_threads=1",
+    ]
+    echo = [f"let sink_va = {sinks['va']}", f"let sink_vb = {sinks['vb']}"]
+    for temp, level in zip(temps, vref):
+        lines += [f"option temp={temp:g}", f"alter vref dc = {level:.6f}", "op"] + echo
+        lines += [f'echo "corr_point {temp:g} $&sink_va $&sink_vb"']
+    for temp in BLOCK_TEMPS:
+        lines += [f"option temp={temp:g}",
+                  f"alter vref dc = {float(np.interp(temp, temps, vref)):.6f}", "op"] + echo
+        lines += [f'echo "probe_point {temp:g} -1 $&sink_va $&sink_vb"']
+        for number, probe in enumerate(probes):
+            target = f"{probe['path']}[{probe['parameter']}]"
+            changed = (f"probe_nominal * {1 + probe['step']:g}" if probe["relative"]
+                       else f"probe_nominal + {probe['step']:g}")
+            # An op starts a new plot, so the nominal value is kept in a variable for the way back
+            lines += [f"let probe_nominal = {target}", f"let probe_changed = {changed}",
+                      'set probe_value = "$&probe_nominal"', f"alter {target} = probe_changed",
+                      "op"]
+            lines += echo + [f'echo "probe_point {temp:g} {number} $&sink_va $&sink_vb"',
+                             f"alter {target} = $probe_value"]
+    for number, probe in enumerate(probes):
+        if probe["parameter"] == "r":
+            head = probe["path"][:-len("rbody")] + "rhead"
+            lines += [f"let probe_body = {probe['path']}[r]", f"let probe_head = {head}[r]",
+                      f'echo "resistor_point {number} $&probe_body $&probe_head"']
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_corr(text, temps, probes):
+    """Sink currents at each temperature, and each probe's change of them for one sigma of its
+    device at each block temperature, as (devices, block temperatures) arrays."""
+    points = measure.read_points(text, "corr_point", 3)
+    if [point[0] for point in points] != [float(temp) for temp in temps]:
+        raise measure.MeasureError("correction run: temperature points missing or out of order")
+    sink_a = measure.finite([point[1] for point in points], "sink current at VA")
+    sink_b = measure.finite([point[2] for point in points], "sink current at VB")
+    if not (np.all(sink_a > 0) and np.all(sink_b > 0)):
+        raise measure.MeasureError("correction run: a sink carries no current, generator dead or reversed")
+
+    for number, body, head in measure.read_points(text, "resistor_point", 3):
+        probe = probes[int(number)]
+        total = body + head
+        probe["sigma_steps"] = model.resistor_sigma(probe["w"], probe["l"], total) / RELATIVE_STEP
+    if any(probe["sigma_steps"] is None for probe in probes):
+        raise measure.MeasureError("correction run: a resistor probe has no resistance")
+
+    count = len(probes)
+    steps = np.full((len(BLOCK_TEMPS), count + 1, 2), np.nan)
+    for temp, number, current_a, current_b in measure.read_points(text, "probe_point", 4):
+        if temp not in BLOCK_TEMPS or not -1 <= number < count:
+            raise measure.MeasureError(f"correction probe point {temp:g} {number:g} out of place")
+        row = steps[BLOCK_TEMPS.index(temp), int(number) + 1]
+        if np.isfinite(row).any():
+            raise measure.MeasureError(f"correction probe point {temp:g} {number:g} given twice")
+        row[:] = (current_a, current_b)
+    if not np.all(np.isfinite(steps)):
+        raise measure.MeasureError(f"correction run: {int(np.sum(np.isnan(steps[..., 0])))} probe points missing")
+    sigma_steps = np.array([probe["sigma_steps"] for probe in probes])
+    change = (steps[:, 1:, :] - steps[:, :1, :]) * sigma_steps[None, :, None]
+    return {"sink_a": sink_a, "sink_b": sink_b,
+            "spread_a": change[:, :, 0].T, "spread_b": change[:, :, 1].T}
+
+
+def segment_ratio(blocks_text, name, temps):
+    """A core segment's resistance against the unit at temperatures, quadratic through the
+    block temperatures."""
+    points = measure.read_points(blocks_text, f"segment_{name}", 2)
+    if [point[0] for point in points] != list(BLOCK_TEMPS):
+        raise measure.MeasureError(f"segment {name} at {[point[0] for point in points]}, not {list(BLOCK_TEMPS)}")
+    ratios = measure.finite([point[1] for point in points], f"segment {name}")
+    if not np.all(ratios > 0):
+        raise measure.MeasureError(f"segment {name}: ratio {ratios} is not a resistance")
+    fit = np.polyfit(BLOCK_TEMPS, ratios, 2)
+    return np.polyval(fit, np.asarray(temps, dtype=float))
+
+
+def correction_of(setup, blocks_text, corner_temp, sweep, r2_extra, unit):
+    """The correction as the model takes it at the corner, or none where the core has no Rp
+    and no sinks."""
+    text = pathlib.Path(setup["netlist"]).read_text()
+    sinks = sink_expressions(text)
+    r1, rp = core_segments()
+    r1_extra = float(segment_ratio(blocks_text, "r1", corner_temp)) if r1 else 0.0
+    if sinks["va"] is None and not rp:
+        return dataclasses.replace(model.NO_CORRECTION, r2_extra=r2_extra, r1_extra=r1_extra)
+    temps = list(sweep["temp"])
+    probes = mismatch_probes(text)
+    lines = corr_deck(setup, temps, sweep["vref"], probes, sinks)
+    corr = read_corr(circuit.run_ngspice(setup["folder"], "model_corr", lines), temps, probes)
+    rp_units = None
+    rp_sigma = 0.0
+    if rp:
+        rp_units = (len(rp) * segment_ratio(blocks_text, "rp", temps)).tolist()
+        _, width, length = device_size(CORE, rp[0])
+        resistance = float(segment_ratio(blocks_text, "rp", corner_temp) * unit.resistance(corner_temp))
+        rp_sigma = model.resistor_sigma(width, length, resistance) / np.sqrt(len(rp))
+    return model.Correction(
+        temps=temps, sink_a=corr["sink_a"].tolist(), sink_b=corr["sink_b"].tolist(),
+        rp=rp_units, rp_sigma=float(rp_sigma), spread_temps=list(BLOCK_TEMPS),
+        spread_a=corr["spread_a"].tolist(), spread_b=corr["spread_b"].tolist(),
+        r2_extra=r2_extra, r1_extra=r1_extra)
+
+
 def read_opamp(text, targets, groups):
     """Closed-loop offsets of the block by temperature and code, and the device figures at
     the corner. Every point must be there once, with the output at its target."""
@@ -483,6 +683,13 @@ def block_deck(setup):
             f"XQ{index} 0 qb{index} qe{index} sky130_fd_pr__pnp_05v5_W3p40L3p40",
         ]
     _, fraction_width, fraction_length = device_size(ROOT / "ip" / "bgr_core.spice", "XR2af")
+    r1, rp = core_segments()
+    segments = [(name, instances[0]) for name, instances in (("r1", r1), ("rp", rp)) if instances]
+    for name, instance in segments:
+        _, segment_width, segment_length = device_size(CORE, instance)
+        lines += [f"Is{name} 0 s{name} dc {RESISTOR_CURRENT:g}",
+                  f"XS{name} s{name} 0 0 sky130_fd_pr__res_high_po w={segment_width:g} "
+                  f"l={segment_length:g}"]
     lines += [
         f"Iru 0 ru dc {RESISTOR_CURRENT:g} ac 1",
         f"XRU ru 0 0 sky130_fd_pr__res_high_po w={width:g} l={length:g}",
@@ -504,6 +711,11 @@ def block_deck(setup):
         "  wrdata model_blocks.dat " + " ".join(BLOCK_VECTORS),
         "  let fraction_now = v(rf) / v(ru)",
         '  echo "fraction_point $temperature $&fraction_now"',
+    ]
+    for name, _ in segments:
+        lines += [f"  let segment_now = v(s{name}) / v(ru)",
+                  f'  echo "segment_{name} $temperature $&segment_now"']
+    lines += [
         "end",
         ".endc",
         ".end",
@@ -596,7 +808,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise, lvout):
     """Every figure of the bench. The model's offset, trim step and mid-code offset come from
     the op-amp block run, whose first point is at the corner temperature and the rest at the
     temperatures of the transistors' sweep."""
-    pnp, unit, fit_residual, blocks, resistor_noise, r2_extra = fits
+    pnp, unit, fit_residual, blocks, resistor_noise, correction = fits
     offsets, devices, codes = block
     temps = np.array(sweep["temp"], dtype=float)
     transistor_vref = np.array(sweep["vref"], dtype=float)
@@ -615,16 +827,23 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise, lvout):
     resistor_noise_check(resistor_noise, resistance, corner_temp)
     try:
         # VREF against temperature with the block's offset at the held code
-        curve = model.solve_loop(pnp, unit, temps, swept["held"], r2_extra=r2_extra)
-        fixed = model.solve_loop(pnp, unit, temps, corner["held"], r2_extra=r2_extra)
-        shifted = model.solve_loop(pnp, unit, corner_temp, np.array([corner["low"], corner["high"]]),
-                                   r2_extra=r2_extra)
+        curve = model.corrected_loop(pnp, unit, temps, correction, swept["held"])
+        fixed = model.corrected_loop(pnp, unit, temps, correction, corner["held"])
+        shifted = model.corrected_loop(pnp, unit, corner_temp, correction,
+                                       np.array([corner["low"], corner["high"]]))
         model_gain = (shifted["vref"][1] - shifted["vref"][0]) / (corner["low"] - corner["high"])
 
         # calibrated spread, mismatch only
         sigmas = mismatch_sigmas(devices["groups"], devices, resistance)
         parts = model.calibrated_parts(pnp, unit, corner_temp, sigmas, corner["mid"], lsb,
-                                       beta_at(blocks, corner_temp), DRAWS, SEED, r2_extra)
+                                       beta_at(blocks, corner_temp), DRAWS, SEED, correction)
+        # the same parts with the correction's own errors left out, for its share of the spread
+        quiet = dataclasses.replace(correction, spread_a=np.zeros(np.shape(correction.spread_a)).tolist(),
+                                    spread_b=np.zeros(np.shape(correction.spread_b)).tolist(),
+                                    rp_sigma=0.0)
+        without = model.calibrated_parts(pnp, unit, corner_temp, sigmas, corner["mid"], lsb,
+                                         beta_at(blocks, corner_temp), DRAWS, SEED, quiet)
+        sink_a, sink_b, _ = correction.nominal(corner_temp)
         # low-voltage output: the divider's ratio and the buffer's offset on each part
         vref_corner = float(np.interp(corner_temp, temps, transistor_vref))
         ratio_sigma, buffer_sigma = lvout_sigmas(lvout, vref_corner)
@@ -654,7 +873,14 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise, lvout):
             "dac_unit_gm_id": devices["unit_gm_id"],
             "pnp_fit_uv": fit_residual * 1e6,
             "unit_kohm": resistance / 1e3,
-            "r2_extra_units": r2_extra,
+            "r2_extra_units": correction.r2_extra,
+            "r1_extra_units": correction.r1_extra,
+            "corr_sink_va_na": float(sink_a) * 1e9,
+            "corr_sink_vb_na": float(sink_b) * 1e9,
+            "corr_devices": correction.devices,
+            "vref_3sigma_uncorrected_errors_pct": model.spread_3sigma_pct(without["vref"]),
+            "corr_3sigma_pct": model.spread_3sigma_pct(parts["vref"] - without["vref"]
+                                                       + np.mean(parts["vref"])),
             "vref_lv_v": vref_corner * lvout["lv_ratio"],
             "vref_lv_3sigma_pct": model.spread_3sigma_pct(vref_lv),
             "lv_divider_sigma_pct": ratio_sigma * 100,
@@ -667,7 +893,7 @@ def model_figures(corner_temp, code, sweep, steps, fits, block, noise, lvout):
         "code": int(code),
         "pnp": dataclasses.asdict(pnp),
         "resistor": dataclasses.asdict(unit),
-        "r2_extra": float(r2_extra),
+        "correction": dataclasses.asdict(correction),
         "sigmas": dataclasses.asdict(sigmas),
         "beta_temp": [float(value) for value in blocks["temp"]],
         "beta": [float(beta_at(blocks, value)) for value in blocks["temp"]],
@@ -714,11 +940,14 @@ def main():
     fraction = read_fraction(text)
     r2_extra = float(np.interp(corner_temp, fraction["temp"], fraction["ratio"]))
 
+    # curvature correction: generator and sinks at the transistors' VREF, with its mismatch
+    correction = correction_of(setup, text, corner_temp, sweep, r2_extra, unit)
+
     # op-amp block at the model's closed-loop levels
     low, high = step_codes(code)
     codes = {"held": code, "mid": model.MID_CODE, "low": low, "high": high}
     groups = opamp_groups(kit_devices(pathlib.Path(setup["netlist"]).read_text(), "bgr_opamp", "xamp"))
-    targets = loop_targets(pnp, unit, [corner_temp] + list(sweep["temp"]), r2_extra)
+    targets = loop_targets(pnp, unit, [corner_temp] + list(sweep["temp"]), correction)
     text = circuit.run_ngspice(folder, "model_opamp", opamp_deck(setup, codes, targets, groups))
     offsets, devices = read_opamp(text, targets, groups)
     devices["groups"] = groups
@@ -728,7 +957,7 @@ def main():
     lvout = read_lvout(text)
 
     figures, parameters = model_figures(
-        corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise, r2_extra),
+        corner_temp, code, sweep, steps, (pnp, unit, fit_residual, blocks, resistor_noise, correction),
         (offsets, devices, codes), (noise["scale"], noise["onoise"]), lvout)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"error_mv = {figures.pop('error_mv'):.6g}")

@@ -158,7 +158,7 @@ def fit_resistor(temps, values, t0=27.0):
 # loop
 
 def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2=1.0,
-               r2_extra=0.0, rpa=np.inf, rpb=np.inf, sink_a=0.0, sink_b=0.0):
+               r2_extra=0.0, rpa=np.inf, rpb=np.inf, sink_a=0.0, sink_b=0.0, r1_extra=0.0):
     """Branch currents, VA, VB and VREF of the loop that holds VA - VB = offset.
 
     Q1 (two units) sits under R2a and Q2 (sixteen units) under R2b and R1, so
@@ -171,9 +171,9 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
         VREF = VBE1 - Vos + (R2b/R1) (n VT ln(8 (IS2/IS1) (I1/I2)) - Vos)
 
     with I1/I2 = (R2b - Vos/I2)/R2a. r2a, r2b and r1 scale the nominal strings, q1 and q2
-    the mean saturation current of the Q1 and the Q2 units, and r2_extra is the short
-    segment that each R2 string carries beyond its whole units, in units. Every argument
-    broadcasts.
+    the mean saturation current of the Q1 and the Q2 units, and r2_extra and r1_extra are the
+    short segments that the R2 strings and R1 carry beyond their whole units, in units. Every
+    argument broadcasts.
 
     With the curvature correction, Rp (rpa, rpb, in resistor units at the temperature) runs
     from VA and from VB to vss, and the sinks draw sink_a and sink_b (A) there, so each R2
@@ -185,7 +185,7 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     segment = unit.resistance(temp)
     top_a = (R2_UNITS + r2_extra) * segment * np.asarray(r2a, dtype=float)
     top_b = (R2_UNITS + r2_extra) * segment * np.asarray(r2b, dtype=float)
-    bottom = R1_UNITS * segment * np.asarray(r1, dtype=float)
+    bottom = (R1_UNITS + r1_extra) * segment * np.asarray(r1, dtype=float)
     log_is1 = pnp.log_saturation(temp) + np.log(Q1_UNITS * np.asarray(q1, dtype=float))
     log_is2 = pnp.log_saturation(temp) + np.log(Q2_UNITS * np.asarray(q2, dtype=float))
     offset = np.asarray(offset, dtype=float)
@@ -224,6 +224,69 @@ def solve_loop(pnp, unit, temp, offset=0.0, r2a=1.0, r2b=1.0, r1=1.0, q1=1.0, q2
     va = nvt * (x - log_is1)
     return {"vref": va + top_a * (i1 + va * load_a + sink_a), "va": va, "vb": va - offset,
             "i1": i1, "i2": i2}
+
+
+@dataclass
+class Correction:
+    """The curvature correction as the loop sees it, from a block run of the generator with
+    the core's sinks at the corner, at each temperature of that run: the sink currents at VA
+    and VB (A), the short segments of R2 and R1 and one side's Rp (resistor units, None for
+    a core without Rp), and the
+    change of each sink current for one sigma of every matched device of the generator and
+    the sinks (one row a device). Rp's own mismatch is rp_sigma, relative, a side."""
+
+    temps: list
+    sink_a: list
+    sink_b: list
+    rp: list
+    rp_sigma: float
+    spread_temps: list
+    spread_a: list
+    spread_b: list
+    r2_extra: float = 0.0
+    r1_extra: float = 0.0
+
+    def nominal(self, temp):
+        """Sink currents and Rp at temperatures, interpolated from the block run."""
+        temp = np.asarray(temp, dtype=float)
+        rp = (np.full(temp.shape, np.inf) if self.rp is None
+              else np.interp(temp, self.temps, self.rp))
+        return (np.interp(temp, self.temps, self.sink_a), np.interp(temp, self.temps, self.sink_b),
+                rp)
+
+    def spreads(self, temp):
+        """Per-sigma changes of the two sink currents at temperatures, shape (..., devices)."""
+        temp = np.asarray(temp, dtype=float)
+        rows_a = np.asarray(self.spread_a, dtype=float)
+        rows_b = np.asarray(self.spread_b, dtype=float)
+        spread_a = np.stack([np.interp(temp, self.spread_temps, row) for row in rows_a], axis=-1)
+        spread_b = np.stack([np.interp(temp, self.spread_temps, row) for row in rows_b], axis=-1)
+        return spread_a, spread_b
+
+    @property
+    def devices(self):
+        return len(self.spread_a)
+
+
+NO_CORRECTION = Correction(temps=[0.0, 85.0], sink_a=[0.0, 0.0], sink_b=[0.0, 0.0], rp=None,
+                           rp_sigma=0.0, spread_temps=[0.0, 85.0], spread_a=[], spread_b=[])
+
+
+def corrected_loop(pnp, unit, temp, correction, offset=0.0, errors=None, **mismatch):
+    """solve_loop with the correction's sinks and Rp at each temperature. errors, from a
+    part's draw, holds its devices' normal draws (..., devices) and its two Rp errors."""
+    sink_a, sink_b, rp = correction.nominal(temp)
+    rpa = rpb = rp
+    if errors is not None:
+        if correction.devices:
+            spread_a, spread_b = correction.spreads(temp)
+            sink_a = sink_a + np.sum(errors["corr"] * spread_a, axis=-1)
+            sink_b = sink_b + np.sum(errors["corr"] * spread_b, axis=-1)
+        rpa = rp * (1 + errors["rpa"])
+        rpb = rp * (1 + errors["rpb"])
+    return solve_loop(pnp, unit, temp, offset, r2_extra=correction.r2_extra,
+                      r1_extra=correction.r1_extra, rpa=rpa, rpb=rpb, sink_a=sink_a,
+                      sink_b=sink_b, **mismatch)
 
 
 def ptat_term(pnp, unit, temp, r2_extra=0.0):
@@ -321,10 +384,11 @@ class Sigmas:
     dac_half: float          # current of the half-unit
 
 
-def draw_parts(count, sigmas, seed=1):
-    """Relative errors of every matched device of `count` parts, one row a part."""
+def draw_parts(count, sigmas, seed=1, correction=NO_CORRECTION):
+    """Relative errors of every matched device of `count` parts, one row a part. The
+    correction's draws come last, so the others are the same with or without it."""
     rng = np.random.default_rng(seed)
-    return {
+    parts = {
         "offset": rng.normal(0, sigmas.offset_v, count),
         "r2a": rng.normal(0, sigmas.resistor, (count, R2_UNITS)),
         "r2b": rng.normal(0, sigmas.resistor, (count, R2_UNITS)),
@@ -336,6 +400,10 @@ def draw_parts(count, sigmas, seed=1):
         "dac": rng.normal(0, sigmas.dac_unit, (count, CODES - 1)),
         "half": rng.normal(0, sigmas.dac_half, count),
     }
+    parts["corr"] = rng.normal(0, 1, (count, correction.devices))
+    parts["rpa"] = rng.normal(0, correction.rp_sigma, count)
+    parts["rpb"] = rng.normal(0, correction.rp_sigma, count)
+    return parts
 
 
 def pnp_scale(is_error, bf_error, temp, n, beta):
@@ -351,26 +419,25 @@ def pnp_scale(is_error, bf_error, temp, n, beta):
 
 
 def calibrated_parts(pnp, unit, temp, sigmas, vos_mid, lsb, beta, count=1000, seed=1,
-                     r2_extra=0.0):
+                     correction=NO_CORRECTION):
     """VREF of `count` parts calibrated at temp: each part's search with its own DAC, then
-    its loop with its resistors, pnp units and residual offset."""
-    parts = draw_parts(count, sigmas, seed)
+    its loop with its resistors, pnp units, correction and residual offset."""
+    parts = draw_parts(count, sigmas, seed, correction)
     untrimmed = vos_mid + parts["offset"]
     code = sar_search(untrimmed, lsb, parts["dac"], parts["half"])
     residual = offset_at_code(untrimmed, code, lsb, parts["dac"])
-    loop = solve_loop(
-        pnp, unit, temp, residual,
+    loop = corrected_loop(
+        pnp, unit, temp, correction, residual, parts,
         r2a=1 + parts["r2a"].mean(axis=1),
         r2b=1 + parts["r2b"].mean(axis=1),
         r1=1 + parts["r1"].mean(axis=1),
         q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temp, pnp.n, beta),
         q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temp, pnp.n, beta),
-        r2_extra=r2_extra,
     )
     return {"vref": loop["vref"], "code": code, "residual": residual, "parts": parts}
 
 
-def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta, r2_extra=0.0):
+def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta, correction=NO_CORRECTION):
     """VREF of each calibrated part over temperature with its code held.
 
     vos_mid and lsb are the nominal mid-code offset and trim step at each temperature, and
@@ -385,14 +452,14 @@ def held_curves(pnp, unit, temps, calibrated, vos_mid, lsb, beta, r2_extra=0.0):
     if not temps.shape == vos_mid.shape == lsb.shape or beta.shape[0] != temps.shape[0]:
         raise ModelError("temperatures, offsets, steps and beta differ in length")
     residual = offset_at_code(vos_mid + parts["offset"], calibrated["code"], lsb, parts["dac"])
-    loop = solve_loop(
-        pnp, unit, temps, residual,
+    errors = {"corr": parts["corr"][None, :, :], "rpa": parts["rpa"], "rpb": parts["rpb"]}
+    loop = corrected_loop(
+        pnp, unit, temps, correction, residual, errors,
         r2a=1 + parts["r2a"].mean(axis=1),
         r2b=1 + parts["r2b"].mean(axis=1),
         r1=1 + parts["r1"].mean(axis=1),
         q1=pnp_scale(parts["q1_is"], parts["q1_bf"], temps[..., None], pnp.n, beta),
         q2=pnp_scale(parts["q2_is"], parts["q2_bf"], temps[..., None], pnp.n, beta),
-        r2_extra=r2_extra,
     )
     return {"vref": loop["vref"], "residual": residual}
 

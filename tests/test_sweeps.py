@@ -65,7 +65,9 @@ def parameters(**changes):
     temps = [0.0, 27.0, 85.0]
     data = {
         "corner_temp": 27.0, "code": 33, "lsb": 0.4e-3, "vos_mid": 0.5e-3, "draws": 50, "seed": 1,
-        "r2_extra": 0.3,
+        "correction": {"temps": temps, "sink_a": [0.0] * 3, "sink_b": [0.0] * 3, "rp": None,
+                       "rp_sigma": 0.0, "spread_temps": temps, "spread_a": [], "spread_b": [],
+                       "r2_extra": 0.3},
         "pnp": {"n": 1.0, "is0": 1e-18, "xti": 3.0, "eg": 1.12},
         "resistor": {"r0": 50e3, "tc1": 0.0, "tc2": 0.0},
         "sigmas": {"offset_v": 0, "resistor": 0, "pnp_is": 0, "pnp_bf": 0, "dac_unit": 0,
@@ -94,6 +96,27 @@ def test_draws_without_mismatch_are_the_nominal_part(tmp_path):
     assert values["draws"] == 50
     assert values["vref_3sigma_pct"] == pytest.approx(0.0, abs=1e-9)
     assert tc == pytest.approx([tc[0]] * 50)
+
+
+def test_draws_carry_the_correction(tmp_path):
+    # sinks of 40 and 48 nA and Rp of 80 units, no mismatch: every part is the nominal loop
+    temps = [0.0, 27.0, 85.0]
+    correction = {"temps": temps, "sink_a": [30e-9, 40e-9, 60e-9], "sink_b": [36e-9, 48e-9, 72e-9],
+                  "rp": [80.0, 80.0, 80.0], "rp_sigma": 0.0, "spread_temps": temps,
+                  "spread_a": [[1e-9, 1e-9, 1e-9]], "spread_b": [[0.0, 0.0, 0.0]],
+                  "r2_extra": 0.3, "r1_extra": 0.1}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters(correction=correction)))
+    setting = draws.load(path)
+    parts, curves = draws.draw(setting)
+    pnp, unit = model.Pnp(1.0, 1e-18, 3.0, 1.12), model.Resistor(50e3, 0.0, 0.0)
+    # part 7's draw of the one device moves its VA sink by that many nA
+    extra = parts["parts"]["corr"][7, 0] * 1e-9
+    nominal = model.solve_loop(pnp, unit, np.array(temps), [0.09e-3, 0.1e-3, 0.12e-3],
+                               r2_extra=0.3, r1_extra=0.1, rpa=80.0, rpb=80.0,
+                               sink_a=np.array([30e-9, 40e-9, 60e-9]) + extra,
+                               sink_b=[36e-9, 48e-9, 72e-9])
+    assert curves["vref"][:, 7] == pytest.approx(nominal["vref"], abs=1e-12)
 
 
 def test_draws_refuse_missing_or_short_parameters(tmp_path):
