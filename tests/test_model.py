@@ -559,3 +559,91 @@ def test_fraction_segment_read_at_each_temperature():
 def test_fraction_segment_missing_or_garbled_fails(text):
     with pytest.raises(MeasureError):
         bench_model.read_fraction(text)
+
+
+# curvature correction in the model bench
+
+CORR_NETLIST = """
+.subckt bgr_core vref va vb vss corr_gate corr_casc
+XMSA0 sa corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20
+XMCA va corr_casc sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+XMSB0 sb corr_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=20
+XMCB vb corr_casc sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+XQ1a vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends bgr_core
+.subckt bgr_bias vdd vss corr_gate corr_casc
+XMG gd corr_casc gt vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 mult=2
+XQC vss vss corr_casc sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRC cp cx vss sky130_fd_pr__res_high_po w=2.85 l=291
+Xinv gd vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+.ends bgr_bias
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_correction_probes_and_sinks_from_the_netlist():
+    probes = bench_model.mismatch_probes(CORR_NETLIST)
+    paths = [probe["path"] for probe in probes]
+    assert paths == ["@m.xbias.xmg.msky130_fd_pr__nfet_01v8_lvt",
+                     "@q.xbias.xqc.qsky130_fd_pr__pnp_05v5_w3p40l3p40",
+                     "@r.xbias.xrc.rbody",
+                     "@m.xcore.xmsa0.msky130_fd_pr__nfet_01v8",
+                     "@m.xcore.xmca.msky130_fd_pr__nfet_01v8_lvt",
+                     "@m.xcore.xmsb0.msky130_fd_pr__nfet_01v8",
+                     "@m.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt"]
+    # lvt 5.456 mV um over sqrt(2 x 25 x 20) is 0.172 mV, 0.172 steps of 1 mV
+    assert probes[0]["sigma_steps"] == pytest.approx(5.456e-3 / math.sqrt(1000) / 1e-3, rel=1e-9)
+    assert probes[1]["parameter"] == "area" and probes[1]["relative"]
+    assert probes[2]["sigma_steps"] is None
+    sinks = bench_model.sink_expressions(CORR_NETLIST)
+    assert sinks == {"va": "@m.xcore.xmca.msky130_fd_pr__nfet_01v8_lvt[id]",
+                     "vb": "@m.xcore.xmcb.msky130_fd_pr__nfet_01v8_lvt[id]"}
+
+
+def test_sink_at_one_node_only_fails():
+    with pytest.raises(MeasureError, match="one of VA and VB"):
+        bench_model.sink_expressions(CORR_NETLIST.replace("XMCB vb", "XMCB vx"))
+
+
+def corr_log(temps, change_b=2e-9):
+    lines = [f"corr_point {temp:g} {40e-9 + temp * 1e-10:g} {41e-9 + temp * 1e-10:g}" for temp in temps]
+    for temp in bench_model.BLOCK_TEMPS:
+        lines.append(f"probe_point {temp:g} -1 5e-08 6e-08")
+        lines.append(f"probe_point {temp:g} 0 5.1e-08 6e-08")
+        lines.append(f"probe_point {temp:g} 1 5e-08 {6e-08 + change_b:g}")
+    lines.append("resistor_point 1 33000 115")
+    return "\n".join(lines) + "\n"
+
+
+def corr_probes():
+    return [{"sigma_steps": 0.2}, {"sigma_steps": None, "w": 2.85, "l": 291}]
+
+
+def test_read_corr_known_changes():
+    temps = [0.0, 27.0, 85.0]
+    corr = bench_model.read_corr(corr_log(temps), temps, corr_probes())
+    assert corr["sink_a"] == pytest.approx([40e-9, 42.7e-9, 48.5e-9])
+    assert corr["sink_b"] == pytest.approx([41e-9, 43.7e-9, 49.5e-9])
+    # probe 0: 1 nA a step at VA, 0.2 steps a sigma; probe 1: 2 nA a step at VB, by its sigma
+    assert corr["spread_a"][0] == pytest.approx([0.2e-9] * 3)
+    assert corr["spread_b"][0] == pytest.approx([0.0] * 3, abs=1e-21)
+    sigma = model.resistor_sigma(2.85, 291, 33115) / bench_model.RELATIVE_STEP
+    assert corr["spread_b"][1] == pytest.approx([2e-9 * sigma] * 3)
+
+
+def test_read_corr_missing_or_dead_fails():
+    temps = [0.0, 27.0, 85.0]
+    text = corr_log(temps)
+    with pytest.raises(MeasureError, match="probe points missing"):
+        bench_model.read_corr(text.replace("probe_point 85 1", "other 85 1"), temps, corr_probes())
+    with pytest.raises(MeasureError, match="no resistance"):
+        bench_model.read_corr(text.replace("resistor_point", "other"), temps, corr_probes())
+    with pytest.raises(MeasureError, match="out of order"):
+        bench_model.read_corr(text, [0.0, 27.0], corr_probes())
+    dead = text.replace("corr_point 27 4.27e-08", "corr_point 27 -1e-12")
+    with pytest.raises(MeasureError, match="no current"):
+        bench_model.read_corr(dead, temps, corr_probes())
+    with pytest.raises(MeasureError):
+        bench_model.read_corr(text.replace("5.1e-08", "5.1e-0x"), temps, corr_probes())
