@@ -37,10 +37,18 @@ check: all
 clean:
 	rm -rf build spec
 
-# once before the corners count as closed: the shortest benches at the crossings of the ranges
-CROSSING_BENCHES := startup startup_loop psrr loop dac opamp_ac bias startup_block lvout lvout_loop flat flat_loop
+# once before the corners count as closed: the shortest benches at the crossings of the ranges,
+# every run's first line in build/crossings, then the tables of doc/crossings.rst
+CROSSING_BENCHES := startup startup_loop psrr loop dac opamp_ac bias startup_block lvout lvout_loop flat flat_loop corr
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_reslow ss_hot_reslow ff_hot_reshigh ff_cold_reshigh
-crossings: cosim
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner | head -n 1; \
-	done; done
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).txt))
+
+crossings: cosim layout
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory $(CROSSING_RUNS)
+	$(PYTHON) doc/crossings.py build/crossings $$(git rev-parse --short HEAD)
+
+build/crossings/%.txt:
+	@mkdir -p build/crossings
+	-signoff sim bench/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@ 2>&1

@@ -301,3 +301,53 @@ another run.
      - Each now gives the measured figure (XMFR 51 to 69 % of the live copy, XM1 gm/ID 23 in
        weak inversion, the start-up's idle current 0.26 to 0.39 uA, VA at ff_hot).
      - ``flat``, ``bias``, ``startup_block`` and ``calib`` benches.
+   * - R15
+     - With Q3 at Q2's emitter the correction's own curvature goes as (R3 - r)/(R3 + r)^2, so
+       it adds to the bow while R3 is below the emitter resistances in its path.
+     - correction without effect
+     - No emitter resistance is in series with Rc: Ic is returned into the PTAT emitter by a
+       mirror, and a loop holds Rc's other end at the flat pnp's VBE.
+     - ``corr`` bench, row ``corr_gain_deviation`` (the gain against R2/Rc over 0 to 85 C at
+       each corner); the attempts in the design notes.
+   * - R16
+     - A second resistor material in R2 trades the bow for the two sheets' skew, about
+       7 ppm/C per 1 % between them.
+     - part-to-part TC
+     - Not taken. Rc is the core's own unit, so the correction's gain is a ratio of one
+       material.
+     - ``corr_gain_deviation`` at tt, ss_cold and ff_hot.
+   * - R17
+     - Voltage taps at VA and VB collapse the loop's feedback factor and raise the offset gain
+       about threefold.
+     - spread
+     - The correction enters as a current through cascoded sinks at VA and VB.
+     - row ``offset_gain`` (model bench, at most 12.65, 2 % over the uncorrected core's
+       12.4).
+   * - R18
+     - The correction's gain and ratio errors are not calibrated: R2 Ic = k VT [ln(T/T0) +
+       ln(Ip0/If0)], so a percent of Ip/If moves VREF by about k times 0.26 mV.
+     - spread
+     - Spread first. At full strength (gain 7.6) the correction met 2.2 to 4.1 ppm/C but
+       spread VREF by 2.6 mV sigma over ten draws, against the 0.8 mV it may take. The gain was
+       cut to R2/Rc = 2.1, which leaves a partial correction.
+     - model bench: every device of bgr_bias and the sinks is probed for its change of the
+       sink currents and drawn in the 1000 parts (row ``vref_spread``, and
+       ``vref_3sigma_uncorrected_errors_pct`` beside it); row ``tc_nominal`` (5 ppm/C) stays
+       on ``signoff/pending`` with its figure.
+   * - R19
+     - The pnp's collector is the substrate, so no drain carries the current in Rc, and at unity
+       gain the generator would cost 5.5 uA.
+     - generator cannot be built as described
+     - A loop of a 2000 um2 lvt pair with cascodes holds Rc's end at the flat VBE and drives the
+       reference sink, whose gate line feeds one sink unit at VA and one at VB. With the gain
+       cut to R2/Rc the generator and sinks add about 2 uA at tt.
+     - ``corr`` bench; row ``supply_current``; the hold pair's share of the spread in the
+       model's probes.
+   * - R20
+     - A sink difference also adds half of it in R2, so 2.5 nA in the VB sink moves VREF by
+       1.34 mV and in the VA sink by -0.48 mV.
+     - spread
+     - The model applies each sink's own current to its node, and every probed device moves
+       the two sinks separately.
+     - ``tests/test_model.py::test_rp_scales_vbe_and_sinks_add_r2_times_current``; the model's
+       draws (row ``vref_spread``).
