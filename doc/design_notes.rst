@@ -538,8 +538,12 @@ halves carry the same extra current, so VREF = VBE1 + (R2/R1) VT ln 8 + R2 Is.
 - The sinks are cascoded from the flat emitter's line as the reference is, so both ends of the
   mirror see the same drain voltage. R1 gets a w=2.85 l=20.6 segment, because R2 Is adds a
   PTAT part and R2/R1 falls from 10.38 to about 9.7.
-- The flat loop's branch units and its two output copies are w=20 l=20, the generator's copy
-  unit, so that every copy follows the branches over supply, temperature and corner.
+- Every copy on fg is the flat loop's own branch unit, so that it follows the branches over
+  supply, temperature and corner. On the branch these figures come from (commit 8153016) that
+  unit was a single w=20 l=20 pfet. The flat current's mismatch work of the same day made it two
+  w=8 l=16 in series, and the generator's seven copies took that unit when the two were merged
+  (commit 8671e9b): ``corr`` at tt then gives a gain 0.28 % over R2/Rc and ``calib`` 9.36 ppm/C
+  at VREF 1.2062 V, against 9.17 ppm/C before.
 
 Why the correction is partial
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -636,3 +640,24 @@ false solution at 0.879 V (``dac_loop`` at tt on commit 8153016), so the post re
 The deck now sets the generator's nodes near their operating point as well, and code 0 solves
 at 1.050 V with no retry (0.022 LSB worst step, same command; the deck change is commit
 28a5886).
+
+The correction in the model
+---------------------------
+
+The model takes the correction from a block run at the corner (``model_corr`` in the model
+bench, ``bench/model.py``): bgr_bias and bgr_core as bgr_top wires them, VREF from a source at
+the transistors' level, and the sink currents at every temperature of the sweep. The loop
+equations carry the sinks (and Rp, where a core has it), so the 0.37 mV agreement at tt
+(``signoff run signoff/bandgap.toml`` on commit b21d9e5) is of the corrected curve.
+
+For the spread, every kit device of bgr_bias and every MOSFET of the core's sinks is stepped in
+turn in the same run (Vth by 1 mV through ``delvto``, a pnp's area and a resistor's body by
+1 %), and each step's change of the two sink currents, scaled to that device's mismatch sigma,
+is drawn for every model part. The sinks therefore move together or apart as the circuit makes
+them, and the flat loop's offset, the copies, the hold pair and the sink units all enter. At tt
+the correction's errors add 0.52 mV sigma at VREF, and the calibrated spread is 0.42 % at 3
+sigma against 0.39 % with those errors left out. The largest parts are the hold pair (0.25 mV
+a side), the hold loop's load (0.16 mV), the PTAT copies (0.16 mV) and the VB sink (0.14 mV).
+At full strength (gain 7.6) the same probes on the circuit of commit 47929a9 gave 2.9 mV sigma
+and 0.83 %, most of it the flat loop's amplifier, whose small devices were replaced since.
+
