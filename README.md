@@ -16,7 +16,7 @@ output at 2/3 of VREF (vref_lv, 0.82 V) drives the converter. Supply 1.71 to 1.8
   │  └─────────────────► VREF ◄─────────────────────────┘                     │
   │  inject ───────────►  │  ▲ va, vb                                          │ rst_n
   │                       ▼  │                                                 │
-  │                    bgr_core: Q1:Q2 = 2:16, R2/R1 = 10.38                  │
+  │                    bgr_core: Q1:Q2 = 2:16, sinks ◄── corr_gate (bgr_bias)  │
   └─────────────────────────────── por_n ─────────────────────────────────────┘
                VREF ──► bgr_lvout: divider, OTA, follower, 20 pF ──► vref_lv (lv_en)
 ```
@@ -75,9 +75,9 @@ that `signoff run` left in `build/signoff`.
 
 | Block | File | What it is |
 |---|---|---|
-| bgr_core | `ip/bgr_core.spice` | Kuijk core, pnp_05v5 2:16 in a common-centroid array with a dummy ring, res_high_po units of w=2.85 l=291, R2/R1 = 10 units and a short segment |
+| bgr_core | `ip/bgr_core.spice` | Kuijk core, pnp_05v5 2:16 in a common-centroid array with a dummy ring, res_high_po units of w=2.85 l=291 (R2 ten units and a short segment, R1 one unit and a short segment), and the curvature correction's two cascoded sinks at VA and VB |
 | bgr_opamp | `ip/bgr_opamp.spice`, `ip/bgr_trimdac.spice`, layout `layout/bgr_opamp.py` | two-stage Miller op-amp (nfet_01v8_lvt pair), 6-bit trim DAC with the rounding half-unit, calibration switches, comparator stage; drawn and extracted |
-| bgr_bias | `ip/bgr_bias.spice` | weak-inversion beta multiplier with its start-up leg, the flat current for the trim DAC (pnp ΔVBE/R plus VBE/R, with its watched copy flat_ok), mirrored bias currents and the hold source |
+| bgr_bias | `ip/bgr_bias.spice` | weak-inversion beta multiplier with its start-up leg, the flat current for the trim DAC (pnp ΔVBE/R plus VBE/R, with its watched copy flat_ok), the curvature generator (VBE at a PTAT current less VBE at the flat current, over Rc, held by a cascoded loop), mirrored bias currents and the hold source |
 | bgr_startup | `ip/bgr_startup.spice` | VREF detector with hysteresis, supply detector, injection, kick, por_n released once VREF, the supply and the flat current are up |
 | bgr_lvout | `ip/bgr_lvout.spice` | divider on VREF, OTA and nfet follower with a 20 pF reservoir, enable |
 | bgr_top | `ip/bgr_top.spice` | wires the blocks, with kit buffers on the logic pins; `views/bgr_top.sv` is its behavioural view for a system's digital simulation |
