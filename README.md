@@ -16,7 +16,7 @@ output at 2/3 of VREF (vref_lv, 0.82 V) drives the converter. Supply 1.71 to 1.8
   │  └─────────────────► VREF ◄─────────────────────────┘                     │
   │  inject ───────────►  │  ▲ va, vb                                          │ rst_n
   │                       ▼  │                                                 │
-  │                    bgr_core: Q1:Q2 = 2:16, sinks ◄── corr_gate (bgr_bias)  │
+  │                    bgr_core: Q1:Q2 = 2:16, sinks ◄── corr_gate (bgr_bias) │
   └─────────────────────────────── por_n ─────────────────────────────────────┘
                VREF ──► bgr_lvout: divider, OTA, follower, 20 pF ──► vref_lv (lv_en)
 ```
