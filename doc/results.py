@@ -73,6 +73,65 @@ SUMMARY = [
 ]
 
 
+# datasheet tables: title, then label, row and how a corner's figure is printed
+DATASHEET = {
+    "power-up": ("Power-up at 100 kHz, time after the 10 us supply ramp", [
+        ("calibration done and VREF within 1 % (us)", "startup", "{:.1f}"),
+        ("lowest VREF in the 10 us after the loop closes (V)", "startup_close_dip", "{:.3f}"),
+        ("cal held low, VREF within 1 % through the start-up circuit alone (us)",
+         "startup_loop_settle", "{:.1f}"),
+        ("supply at which por_n is released, rising, VREF held (V, schematic)",
+         "startup_supply_release", "{:.2f}"),
+        ("supply at which por_n falls again (V, schematic)", "startup_supply_reset", "{:.2f}"),
+        ("trim code distance after 1 ms ramps from the 10 us ramp's, worst of 5 seeds (LSB)",
+         "ramp_code_1ms", "{:.0f}"),
+        ("residual offset after 1 ms ramps, worst of 5 seeds (mV)", "ramp_offset_1ms", "{:.3f}"),
+    ]),
+    "characteristics": ("Characteristics", [
+        ("VREF after calibration (V)", "vref", "{:.4f}"),
+        ("residual offset, worst of 20 seeds at tt, 5 at slow and fast (mV)", "offset_residual",
+         "{:.3f}"),
+        ("", "offset_residual_corners", "{:.3f}"),
+        ("offset before trim, largest of the seeds (mV)", "offset_untrimmed", "{:.2f}"),
+        ("", "offset_untrimmed_corners", "{:.2f}"),
+        ("box TC, 0 to 85 C, nominal devices (ppm/C)", "tc", "{:.1f}"),
+        ("box TC, worst of 20 seeds at tt (ppm/C)", "tc_worst_seed", "{:.1f}"),
+        ("trimmed offset at 85 C, code held, worst of the seeds (mV)", "offset_trimmed_hot",
+         "{:.3f}"),
+        ("", "offset_trimmed_hot_corners", "{:.3f}"),
+        ("correction gain against R2/Rc, worst over 0 to 85 C (%)", "corr_gain_deviation",
+         "{:.2f}"),
+        ("offset gain, VA - VB to VREF", "offset_gain", "{:.2f}"),
+        ("loop phase margin, 2 pF (deg)", "phase_margin", "{:.1f}"),
+        ("PSRR at 1 kHz (dB)", "psrr_1k", "{:.1f}"),
+        ("supply current after calibration, 1.8 V, 27 C (uA)", "supply_current", "{:.1f}"),
+        ("the same with vref_lv on and 2 uA on it (uA)", "lvout_supply_current", "{:.1f}"),
+        ("trim DAC worst step error, nominal (LSB)", "dac_dnl", "{:.3f}"),
+        ("trim DAC worst step error, worst of 10 seeds at tt (LSB)", "dac_dnl_seeds", "{:.3f}"),
+        ("flat current drift, nominal (ppm/C, schematic)", "flat_drift", "{:.1f}"),
+        ("flat current drift, worst of 10 seeds at tt (ppm/C, schematic)", "flat_drift_seeds",
+         "{:.1f}"),
+        ("model against transistors, VREF over 0 to 85 C (mV)", "model_agreement", "{:.2f}"),
+        ("calibrated VREF 3-sigma, model, 1000 draws (%)", "vref_spread", "{:.2f}"),
+        ("noise 0.1 to 10 Hz, estimate from .noise (uV rms)", "noise", "{:.0f}"),
+    ]),
+    "lvout": ("Low-voltage output", [
+        ("vref_lv, buffer on, unloaded, VREF at 1.235 V (V, schematic)", "lvout_level", "{:.4f}"),
+        ("vref_lv against 2/3 of VREF, 2 uA load, whole circuit (%)", "lvout_ratio_top",
+         "{:.3f}"),
+        ("error at the end of a 2 pF connection, block bench (%)", "lvout_sample", "{:.3f}"),
+        ("the same, whole circuit (%)", "lvout_sample_top", "{:.3f}"),
+        ("buffer loop gain, worst with and without the load (dB)", "lvout_loop_gain", "{:.1f}"),
+        ("buffer phase margin, worst with and without the load (deg)", "lvout_phase_margin",
+         "{:.1f}"),
+        ("VREF excursion when lv_en rises or falls (mV)", "lvout_vref_glitch", "{:.2f}"),
+        ("VREF excursion left 10 to 20 us after the edge (mV)", "lvout_vref_glitch_left",
+         "{:.3f}"),
+        ("bgr_lvout current, on and unloaded (uA, schematic)", "lvout_buffer_current", "{:.2f}"),
+    ]),
+}
+
+
 class ResultsError(Exception):
     pass
 
@@ -120,11 +179,11 @@ def values_by_row(path):
 
 def status_text(status, pending):
     """signoff's status without its netlist words, which the From column replaces."""
-    match = re.match(r"^(met|missed|measured)\b.*?( \(stretch\))?$", status)
+    match = re.match(r"^(met|missed|measured|not measured)\b.*?( \(stretch\))?$", status)
     if not match:
         raise ResultsError(f"cannot read status {status!r}")
     text = match.group(1) + (match.group(2) or "")
-    if pending and match.group(1) == "missed":
+    if pending and match.group(1) in ("missed", "not measured"):
         text += ", pending"
     return text
 
@@ -185,18 +244,53 @@ def corner_worst(row, values, corner):
     return max(found, key=abs)
 
 
+def corner_figures(rows, values, name, form):
+    """A row's worst figure at each corner, printed, with its limit and source."""
+    if name not in rows:
+        raise ResultsError(f"row {name} is not in the configuration")
+    row, cells = rows[name]
+    figures = []
+    for corner in CORNERS:
+        value = corner_worst(row, values, corner)
+        figures.append("" if value is None else form.format(value))
+    if not any(figures):
+        raise ResultsError(f"row {name} has no value at any corner")
+    return cells["Limit"], figures, cells["From"]
+
+
 def summary(rows, values):
     lines = ["| Figure | Limit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|"]
     for label, name, form in SUMMARY:
-        row, cells = rows[name]
-        figures = []
-        for corner in CORNERS:
-            value = corner_worst(row, values, corner)
-            figures.append("" if value is None else form.format(value))
-        if not any(figures):
-            raise ResultsError(f"summary row {name} has no value at any corner")
-        lines.append(f"| {label} | {cells['Limit']} | " + " | ".join(figures) + f" | {cells['From']} |")
+        limit, figures, source = corner_figures(rows, values, name, form)
+        lines.append(f"| {label} | {limit} | " + " | ".join(figures) + f" | {source} |")
     return lines
+
+
+def datasheet_table(key, rows, values, commit):
+    """One list-table of the datasheet between its markers, labels in the first column. A row
+    without a label continues the one above it (another set of corners or seeds)."""
+    title, entries = DATASHEET[key]
+    lines = [f".. {key} table: generated by doc/results.py from the run on commit {commit}", "",
+             f".. list-table:: {title}", "   :header-rows: 1", "",
+             "   * - Figure", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot"]
+    merged = []
+    for label, name, form in entries:
+        limit, figures, _ = corner_figures(rows, values, name, form)
+        if label or not merged:
+            merged.append([label, limit, figures])
+        else:
+            merged[-1][2] = [old or new for old, new in zip(merged[-1][2], figures)]
+    for label, limit, figures in merged:
+        lines += [f"   * - {label}", f"     - {limit}"] + [f"     - {figure or ' '}" for figure in figures]
+    return lines + ["", f".. end of {key} table"]
+
+
+def replace_block(text, begin, end, block, where):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ResultsError(f"{where} needs exactly one '{begin}' and one '{end}'")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + block + tail
 
 
 def main(arguments):
@@ -239,12 +333,21 @@ def main(arguments):
              "`doc/results.rst`.", ""]
     block += summary(rows, values) + ["", END]
     readme_path = ROOT / "README.md"
-    readme = readme_path.read_text()
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise ResultsError("README.md needs exactly one pair of results markers")
-    head, rest = readme.split(BEGIN)
-    _, tail = rest.split(END)
-    readme_path.write_text(head + "\n".join(block) + tail)
+    readme = replace_block(readme_path.read_text(), BEGIN, END, "\n".join(block), "README.md")
+
+    datasheet_path = ROOT / "doc" / "datasheet.rst"
+    datasheet = datasheet_path.read_text()
+    for key in DATASHEET:
+        table = datasheet_table(key, rows, values, commit)
+        begin = f".. {key} table: generated by doc/results.py"
+        start = datasheet.find(begin)
+        if start < 0:
+            raise ResultsError(f"doc/datasheet.rst has no '{begin}' line")
+        line_end = datasheet.find("\n", start)
+        datasheet = replace_block(datasheet, datasheet[start:line_end], f".. end of {key} table",
+                                  "\n".join(table), "doc/datasheet.rst")
+    readme_path.write_text(readme)
+    datasheet_path.write_text(datasheet)
 
 
 if __name__ == "__main__":

@@ -97,3 +97,23 @@ def test_corner_worst_both_orders(order):
 def test_report_verdict_is_named():
     report = json.loads((CASE / "report.json").read_text())
     assert results.verdict_line(report) == "SIGNOFF OPEN"
+
+
+def test_replace_block_needs_one_pair_of_markers():
+    text = "head\n<!-- a -->\nold\n<!-- b -->\ntail\n"
+    assert results.replace_block(text, "<!-- a -->", "<!-- b -->", "new", "x") == "head\nnew\ntail\n"
+    with pytest.raises(ResultsError, match="exactly one"):
+        results.replace_block(text.replace("<!-- b -->", ""), "<!-- a -->", "<!-- b -->", "new", "x")
+    with pytest.raises(ResultsError, match="exactly one"):
+        results.replace_block(text + "<!-- a -->\n", "<!-- a -->", "<!-- b -->", "new", "x")
+
+
+def test_corner_figures_of_a_row_without_values_fail():
+    rows = {"vref": (ROWS[0], {"Limit": "at least 1.15, at most 1.29", "From": "extracted op-amp"})}
+    limit, figures, source = results.corner_figures(
+        rows, {"vref": [("tt", 1.2062), ("ff_hot", 1.2054)]}, "vref", "{:.4f}")
+    assert figures == ["1.2062", "", "1.2054"] and source == "extracted op-amp"
+    with pytest.raises(ResultsError, match="no value"):
+        results.corner_figures(rows, {}, "vref", "{:.4f}")
+    with pytest.raises(ResultsError, match="not in the configuration"):
+        results.corner_figures(rows, {}, "tc", "{:.1f}")
