@@ -11,8 +11,8 @@ from model import bgr_model as model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LSB_MV = 0.414
-GAIN = 12.42
-VREF_ZERO = 1.2395
+GAIN = 11.70
+VREF_ZERO = 1.2078
 
 
 def run_view(tmp_path, offset_mv):

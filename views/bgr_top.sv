@@ -7,8 +7,8 @@
 module bgr_top #(
     parameter real OFFSET_MV = 0.0,        // untrimmed input offset, at mid code
     parameter real LSB_MV = 0.414,         // trim step at the input
-    parameter real OFFSET_GAIN = 12.42,    // -dVREF/dVos, closed loop
-    parameter real VREF_ZERO = 1.2395,     // VREF with no offset left
+    parameter real OFFSET_GAIN = 11.70,    // -dVREF/dVos, closed loop
+    parameter real VREF_ZERO = 1.2078,     // VREF with no offset left
     parameter real LV_RATIO = 2.0 / 3.0,
     parameter real SUPPLY_RELEASE = 1.53,  // V, rising
     parameter real SUPPLY_RESET = 1.26,    // V, falling
