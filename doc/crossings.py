@@ -29,9 +29,7 @@ def read_run(path):
     if not found or "=" not in found.group(3):
         return {}, lines[0].strip()
     figures = {}
-    for item in found.group(3).split(", "):
-        if re.fullmatch(r"and \d+ more", item):
-            continue
+    for item in re.sub(r",? and \d+ more$", "", found.group(3)).split(", "):
         name, _, value = item.partition("=")
         if not name or not value:
             raise CrossingsError(f"{path}: cannot read {item!r}")
