@@ -89,9 +89,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is
 on `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts ($FLOW_HOME) and the SKY130 PDK
-($PDK_ROOT), Magic, Netgen and KLayout for the drawn op-amp. Python 3 with numpy and pytest
-runs the measurement code and the tests, and gdstk draws the layout (`make layout` writes
-`build/layout/bgr_opamp.gds`). The plots in `doc/` need matplotlib.
+($PDK_ROOT), Magic, Netgen and KLayout for the drawn op-amp. Python 3 with the packages of
+`requirements.txt` runs the measurement code and the tests: numpy and pytest, gdstk, which
+draws the layout (`make layout` writes `build/layout/bgr_opamp.gds`), and matplotlib for the
+plots in `doc/` and two of the tests. `.ci/run` installs them into a Python environment of its
+own.
 
 | Folder | Holds |
 |---|---|
