@@ -9,7 +9,9 @@ same way, with runs of its benches (L1 to L5 and the smaller findings Ls1 to Ls6
 planted layout fault. The later-work plan had a reading of its own (R10 to R14). Figures of L3
 to L5, R8 and R10 to R14 are from ``signoff run signoff/bandgap.toml`` on commit 3119845, the
 rest from the run on commit 62edc4d, with the drawn op-amp extracted in both, unless a row names
-another run.
+another run. A third reading of the landed circuit (L6 to L10 and the smaller findings Lt1 to
+Lt5) and a reading of the curvature routes and the next-work plan (R15 to R20) follow; their
+figures name their own runs, and the current figures of every row are in ``doc/results.rst``.
 
 .. list-table::
    :header-rows: 1
