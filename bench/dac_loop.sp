@@ -32,50 +32,39 @@ Xload vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * of its neighbour, because an op that starts far off fails its gmin steps at the tight
 * tolerances and ngspice's transient fallback can accept a false solution. We start at mid code
 * from typical values, go up to 63, and come back down from 31 to 0 starting at mid code's state.
-.param ns_vref=1.236 ns_va=0.7 ns_vb=0.7 ns_idac=0.45 ns_kick=0.5 ns_tail_ref=0.6
-.param ns_out_ref=0.7 ns_out1=0.6 ns_diode=0.6 ns_tail=0.2 ns_out=1.236
-.nodeset v(vref)={ns_vref} v(va)={ns_va} v(vb)={ns_vb} v(por_n)={vdd} v(idac)={ns_idac}
-.nodeset v(kick)={ns_kick} v(ibias_tail)={ns_tail_ref} v(ibias_out)={ns_out_ref}
-.nodeset v(xamp.out1)={ns_out1} v(xamp.diode)={ns_diode} v(xamp.tail)={ns_tail}
-.nodeset v(xamp.out)={ns_out}
-* correction generator near its operating point, so each fresh op starts with the hold loop closed
-.nodeset v(corr_gate)=0.55 v(corr_casc)=0.63 v(xbias.cx)=0.63 v(xbias.cp)=0.64 v(xbias.fg)=0.7
-.nodeset v(xbias.gd)=0.56 v(xbias.gt)=0.25 v(xbias.na)=0.37 v(xbias.nb)=0.37 v(xbias.vcas)=0.85
+* The correction generator and the flat loop are carried too: with the first values below held
+* at every code, a mismatch draw could fall through to the fallback at codes 0 and 1 and land
+* with VREF near 0.8 V.
+* ns<k> is the start value of the k-th node in the list `carried` below
+.param ns0=1.236 ns1=0.7 ns2=0.7 ns3=0.45 ns4=0.5 ns5=0.6 ns6=0.7 ns7=0.6 ns8=0.6 ns9=0.2
+.param ns10=1.236 ns11=0.55 ns12=0.63 ns13=0.63 ns14=0.64 ns15=0.7 ns16=0.56 ns17=0.25
+.param ns18=0.37 ns19=0.37 ns20=0.85 ns21=0.8 ns22=0.65 ns23=0.65 ns24=0.52
+.nodeset v(vref)={ns0} v(va)={ns1} v(vb)={ns2} v(idac)={ns3} v(kick)={ns4}
+.nodeset v(ibias_tail)={ns5} v(ibias_out)={ns6} v(xamp.out1)={ns7} v(xamp.diode)={ns8}
+.nodeset v(xamp.tail)={ns9} v(xamp.out)={ns10} v(corr_gate)={ns11} v(corr_casc)={ns12}
+.nodeset v(xbias.cx)={ns13} v(xbias.cp)={ns14} v(xbias.fg)={ns15} v(xbias.gd)={ns16}
+.nodeset v(xbias.gt)={ns17} v(xbias.na)={ns18} v(xbias.nb)={ns19} v(xbias.vcas)={ns20}
+.nodeset v(xbias.cr)={ns21} v(xbias.fa)={ns22} v(xbias.fb)={ns23} v(xbias.ng)={ns24}
+.nodeset v(por_n)={vdd}
 
 .control
 set num_threads=1
+set carried = ( vref va vb idac kick ibias_tail ibias_out xamp.out1 xamp.diode xamp.tail xamp.out corr_gate corr_casc xbias.cx xbias.cp xbias.fg xbias.gd xbias.gt xbias.na xbias.nb xbias.vcas xbias.cr xbias.fa xbias.fb xbias.ng )
 
 * accumulators in the constant plot, so that every op below reaches them
 let step = 0
 let code = 32
 let bit = 0
+let k = 0
+let value = 0
 let tries = 0
 let solved = 0
 let op_retries = 0
 let point_vref = 0
 let point_offset = 0
-let good_vref = -1
-let mid_vref = -1
-let good_va = -1
-let mid_va = -1
-let good_vb = -1
-let mid_vb = -1
-let good_idac = -1
-let mid_idac = -1
-let good_kick = -1
-let mid_kick = -1
-let good_tail_ref = -1
-let mid_tail_ref = -1
-let good_out_ref = -1
-let mid_out_ref = -1
-let good_out1 = -1
-let mid_out1 = -1
-let good_diode = -1
-let mid_diode = -1
-let good_tail = -1
-let mid_tail = -1
-let good_out = -1
-let mid_out = -1
+let have_good = 0
+let good = vector(25)
+let mid = vector(25)
 
 while step < 64
   if step < 32
@@ -84,17 +73,7 @@ while step < 64
     let code = 63 - step
   end
   if step = 32
-    let good_vref = mid_vref
-    let good_va = mid_va
-    let good_vb = mid_vb
-    let good_idac = mid_idac
-    let good_kick = mid_kick
-    let good_tail_ref = mid_tail_ref
-    let good_out_ref = mid_out_ref
-    let good_out1 = mid_out1
-    let good_diode = mid_diode
-    let good_tail = mid_tail
-    let good_out = mid_out
+    let good = mid
   end
   let bit = floor(code/32) - 2*floor(code/64)
   alterparam bit5 = $&bit
@@ -111,18 +90,13 @@ while step < 64
   let tries = 0
   let solved = 0
   while solved = 0
-    if good_vref gt 0
-      alterparam ns_vref = $&good_vref
-      alterparam ns_va = $&good_va
-      alterparam ns_vb = $&good_vb
-      alterparam ns_idac = $&good_idac
-      alterparam ns_kick = $&good_kick
-      alterparam ns_tail_ref = $&good_tail_ref
-      alterparam ns_out_ref = $&good_out_ref
-      alterparam ns_out1 = $&good_out1
-      alterparam ns_diode = $&good_diode
-      alterparam ns_tail = $&good_tail
-      alterparam ns_out = $&good_out
+    if have_good = 1
+      let k = 0
+      foreach node $carried
+        let value = good[k]
+        alterparam ns$&k = $&value
+        let k = k + 1
+      end
     end
     reset
     * sub-millivolt offsets need a reltol far below the default
@@ -139,29 +113,14 @@ while step < 64
       end
     end
   end
-  let good_vref = v(vref)
-  let good_va = v(va)
-  let good_vb = v(vb)
-  let good_idac = v(idac)
-  let good_kick = v(kick)
-  let good_tail_ref = v(ibias_tail)
-  let good_out_ref = v(ibias_out)
-  let good_out1 = v(xamp.out1)
-  let good_diode = v(xamp.diode)
-  let good_tail = v(xamp.tail)
-  let good_out = v(xamp.out)
+  let k = 0
+  foreach node $carried
+    let good[k] = v($node)
+    let k = k + 1
+  end
+  let have_good = 1
   if step = 0
-    let mid_vref = v(vref)
-    let mid_va = v(va)
-    let mid_vb = v(vb)
-    let mid_idac = v(idac)
-    let mid_kick = v(kick)
-    let mid_tail_ref = v(ibias_tail)
-    let mid_out_ref = v(ibias_out)
-    let mid_out1 = v(xamp.out1)
-    let mid_diode = v(xamp.diode)
-    let mid_tail = v(xamp.tail)
-    let mid_out = v(xamp.out)
+    let mid = good
   end
   let point_vref = v(vref)
   let point_offset = v(va) - v(vb)

@@ -636,3 +636,24 @@ false solution at 0.879 V (``dac_loop`` at tt on commit 8153016), so the post re
 The deck now sets the generator's nodes near their operating point as well, and code 0 solves
 at 1.050 V with no retry (0.022 LSB worst step, same command; the deck change is commit
 28a5886).
+
+Trim DAC loop bench over mismatch seeds
+---------------------------------------
+
+With the generator's nodes set to fixed typical values, ``dac_dnl_seeds`` gave no value on
+three of ten seeds (``signoff sim signoff/bandgap.toml dac_loop --corner tt --samples 10`` on
+commit 55b8ad4). At code 0 of sample 2 and code 1 of samples 7 and 8, gmin and source stepping
+failed from the fixed values and the transient fallback returned a false point, VREF at 0.753,
+0.859 and 0.885 V. In that point the op-amp's output is at ground, so its pfet switch to VREF
+is off with its body at the supply, and the flat loop is off balance (fb 0.19 V above fa). The
+hold loop's mirror is off (gd at 1.73 V) and corr_gate has fallen to 0.29 V. The same codes
+solve directly once the generator starts from the neighbouring code's state.
+
+The deck now carries every node it sets (core, op-amp, flat loop and generator, 25 in all) from
+one code to the next, not only the core's. With the same command on this change, samples 2, 7
+and 8 solve at every code with no fallback (0.083, 0.230 and 0.182 LSB worst step), and the
+nominal run at tt is unchanged (0.0214 LSB, LSB 0.416 mV). Sample 4, which solved before, now
+falls through at codes 1 and 0 and lands on the same kind of point (VREF 0.769 and 0.761 V), so
+the row still gives no value on one seed of ten. Carrying more nodes moves the failure and does
+not remove it. The false point has not yet been checked for stability by a transient started
+from it, so whether the circuit itself can hold it at the lowest codes stays open.
