@@ -652,7 +652,9 @@ solve directly once the generator starts from the neighbouring code's state.
 The deck now carries every node it sets (core, op-amp, flat loop and generator, 25 in all) from
 one code to the next, not only the core's. With the same command on this change, samples 2, 7
 and 8 solve at every code with no fallback (0.083, 0.230 and 0.182 LSB worst step), and the
-nominal run at tt is unchanged (0.0214 LSB, LSB 0.416 mV). Sample 4, which solved before, now
+nominal run at tt is unchanged (0.0214 LSB, LSB 0.416 mV). The nominal runs at ss_cold and
+ff_hot give 0.024 and 0.031 LSB with LSB 0.424 and 0.419 mV (``--corner ss_cold,ff_hot
+--samples 0``). Sample 4, which solved before, now
 falls through at codes 1 and 0 and lands on the same kind of point (VREF 0.769 and 0.761 V), so
 the row still gives no value on one seed of ten. Carrying more nodes moves the failure and does
 not remove it. The false point has not yet been checked for stability by a transient started
