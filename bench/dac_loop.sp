@@ -110,6 +110,15 @@ while step < 64
       else
         let tries = tries + 1
         let op_retries = op_retries + 1
+        * The retry starts from a settled transient instead: from every node at zero the
+        * start-up brings the held loop to its live state within 100 us at every corner.
+        tran 0.5u 150u uic
+        let k = 0
+        foreach node $carried
+          let good[k] = v($node)[length(v($node))-1]
+          let k = k + 1
+        end
+        let have_good = 1
       end
     end
   end

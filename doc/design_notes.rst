@@ -654,8 +654,17 @@ one code to the next, not only the core's. With the same command on this change,
 and 8 solve at every code with no fallback (0.083, 0.230 and 0.182 LSB worst step), and the
 nominal run at tt is unchanged (0.0214 LSB, LSB 0.416 mV). The nominal runs at ss_cold and
 ff_hot give 0.024 and 0.031 LSB with LSB 0.424 and 0.419 mV (``--corner ss_cold,ff_hot
---samples 0``). Sample 4, which solved before, now
-falls through at codes 1 and 0 and lands on the same kind of point (VREF 0.769 and 0.761 V), so
-the row still gives no value on one seed of ten. Carrying more nodes moves the failure and does
-not remove it. The false point has not yet been checked for stability by a transient started
-from it, so whether the circuit itself can hold it at the lowest codes stays open.
+--samples 0``). Sample 4, which solved before, then fell through at codes 1 and 0 and landed on
+the same kind of point (VREF 0.769 and 0.761 V), so carrying more nodes moved the failure and
+did not remove it.
+
+The false point is no state of the circuit. A transient of the loop at code 0 of sample 2
+started by ``.ic`` from that point (VREF 0.753 V, the op-amp output at ground, gd 1.73 V,
+corr_gate 0.285 V, a scratch deck of the bench's netlist with the run's ``.spiceinit``) is back
+at the live 1.0365 V within 40 us and stays there to 600 us, the same value that an operating
+point of the same deck at reltol 1e-6 finds directly. A failed retry of the bench therefore
+settles the loop in time, 150 us from every node at zero with the code held as the dead-start
+runs do, and starts the next operating point from the end of that transient. With the same
+command, all ten samples give a value (0.083 to 0.240 LSB worst step, sample 4 after three
+retries at codes 1 and 0, VREF 1.029 and 1.024 V there), and the nominal run at tt is
+unchanged (0.0214 LSB).
