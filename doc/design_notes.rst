@@ -661,3 +661,34 @@ a side), the hold loop's load (0.16 mV), the PTAT copies (0.16 mV) and the VB si
 At full strength (gain 7.6) the same probes on the circuit of commit 47929a9 gave 2.9 mV sigma
 and 0.83 %, most of it the flat loop's amplifier, whose small devices were replaced since.
 
+Trim DAC loop bench over mismatch seeds
+---------------------------------------
+
+With the generator's nodes set to fixed typical values, ``dac_dnl_seeds`` gave no value on
+three of ten seeds (``signoff sim signoff/bandgap.toml dac_loop --corner tt --samples 10`` on
+commit 55b8ad4). At code 0 of sample 2 and code 1 of samples 7 and 8, gmin and source stepping
+failed from the fixed values and the transient fallback returned a false point, VREF at 0.753,
+0.859 and 0.885 V. In that point the op-amp's output is at ground, so its pfet switch to VREF
+is off with its body at the supply, and the flat loop is off balance (fb 0.19 V above fa). The
+hold loop's mirror is off (gd at 1.73 V) and corr_gate has fallen to 0.29 V. The same codes
+solve directly once the generator starts from the neighbouring code's state.
+
+The deck now carries every node it sets (core, op-amp, flat loop and generator, 25 in all) from
+one code to the next, not only the core's. With the same command on this change, samples 2, 7
+and 8 solve at every code with no fallback (0.083, 0.230 and 0.182 LSB worst step), and the
+nominal run at tt is unchanged (0.0214 LSB, LSB 0.416 mV). The nominal runs at ss_cold and
+ff_hot give 0.024 and 0.031 LSB with LSB 0.424 and 0.419 mV (``--corner ss_cold,ff_hot
+--samples 0``). Sample 4, which solved before, then fell through at codes 1 and 0 and landed on
+the same kind of point (VREF 0.769 and 0.761 V), so carrying more nodes moved the failure and
+did not remove it.
+
+The false point is no state of the circuit. A transient of the loop at code 0 of sample 2
+started by ``.ic`` from that point (VREF 0.753 V, the op-amp output at ground, gd 1.73 V,
+corr_gate 0.285 V, a scratch deck of the bench's netlist with the run's ``.spiceinit``) is back
+at the live 1.0365 V within 40 us and stays there to 600 us, the same value that an operating
+point of the same deck at reltol 1e-6 finds directly. A failed retry of the bench therefore
+settles the loop in time, 150 us from every node at zero with the code held as the dead-start
+runs do, and starts the next operating point from the end of that transient. With the same
+command, all ten samples give a value (0.083 to 0.240 LSB worst step, sample 4 after three
+retries at codes 1 and 0, VREF 1.029 and 1.024 V there), and the nominal run at tt is
+unchanged (0.0214 LSB).
