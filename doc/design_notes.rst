@@ -636,3 +636,66 @@ false solution at 0.879 V (``dac_loop`` at tt on commit 8153016), so the post re
 The deck now sets the generator's nodes near their operating point as well, and code 0 solves
 at 1.050 V with no retry (0.022 LSB worst step, same command; the deck change is commit
 28a5886).
+
+VREF glitch of the low-voltage output with the correction generator
+-------------------------------------------------------------------
+
+Since the curvature correction, ``lvout_top`` misses ``lvout_vref_glitch`` and
+``lvout_vref_glitch_left`` (1.26 and 1.27 mV, and 0.16 and 1.21 mV, at tt and ff_hot on
+commit 55b8ad4; ss_cold was not rerun unchanged). The edge of lv_en is not the main cause.
+The falling edge, which comes long after everything has settled, gives 0.63 and 0.75 mV
+peak and 0.05 and 0.10 mV left at tt and ff_hot. The rising edge at 120 us comes only 15 us after done rises
+at 105 us, and the hold loop of the generator is still moving then, so the bench's reference
+level before the edge and the level after it differ.
+
+The waveforms of a copy of the deck that also saved kick, ng, fg, corr_gate, vcas, cx and
+corr_casc show two slow modes of that loop, both at corr_gate:
+
+- At ff_hot the end of calibration (the hold source switching off) moves kick by 51 mV for
+  about 2 us, and the hold loop answers with a ringing of corr_gate of about 16 mV
+  peak-to-peak with a period of 14 us, which moves VREF by up to 5 mV and lasts 40 us.
+  Once settled with lv_en high, corr_gate is back at its level during calibration within
+  0.01 mV, so the enable itself leaves no static shift.
+- At tt corr_gate already drifts by 14 mV from 60 to 104 us, during calibration, and the
+  same edge starts a slower ringing of 12 mV peak-to-peak with a period near 25 us. The loop
+  is slower at the cold corners because the sink's gm follows Ic, which is smallest at 0 C.
+  The ss_cold waveforms were saved only with XMGL1 and XMGL2 at w=3 l=3 and XCG at 2 pF,
+  and there corr_gate creeps by 14 mV over the 40 us after done.
+
+We tried these changes on the ``lvout_top`` bench, each on a scratch copy of commit 55b8ad4
+(``signoff sim signoff/bandgap.toml lvout_top --corner CORNER --samples 0``). None of them
+is kept.
+
+============================================  ========  ============  ============
+bgr_bias change                               corner    glitch (mV)   left (mV)
+============================================  ========  ============  ============
+none                                          tt        1.26          0.16
+none                                          ff_hot    1.27          1.21
+XCG 0.25 pF                                   ff_hot    2.63          1.73
+XCG 0.06 pF                                   ff_hot    3.54          2.08
+XMGL1, XMGL2 w=10 l=10                        ff_hot    0.83          0.61
+XMGL1, XMGL2 w=5 l=5                          ff_hot    0.75          0.42
+XMGL1, XMGL2 w=5 l=5, XCG 0.5 pF              ff_hot    0.75          0.51
+XMGL1, XMGL2 w=5 l=5, XCG 2 pF                ff_hot    0.75          0.28
+XMGL1, XMGL2 w=5 l=5, XCG 4 pF                ff_hot    0.75          0.13
+XMGL1, XMGL2 w=5 l=5, XCG 4 pF                tt        1.62          1.62
+XMGL1, XMGL2 w=5 l=5, XCG 4 pF                ss_cold   1.14          1.14
+XMGL1, XMGL2 w=3 l=3, XCG 2 pF                ff_hot    0.75          0.25
+XMGL1, XMGL2 w=3 l=3, XCG 2 pF                tt        0.63          0.33
+XMGL1, XMGL2 w=3 l=3, XCG 2 pF                ss_cold   0.77          0.77
+w=5 l=5, XRGL 250 kOhm, tail 1 uA, XCG 1 pF   ss_cold   0.86          0.67
+w=5 l=5, XRGL 250 kOhm, tail 1 uA, XCG 1 pF   ff_hot    1.54          1.03
+============================================  ========  ============  ============
+
+A smaller XCG rings more, with the same period, so XCG is not what sets the ringing. The
+mirror load's gate area is. At w=20 l=20 with 1 MOhm of degeneration its pole lies near the
+loop's crossover at ff_hot, and shrinking it removes most of the ringing. A larger XCG then
+damps ff_hot, and it slows the loop at tt and ss_cold, where the residue is the slow drift
+that was already there. No single XCG meets the ``left`` row at all three corners with this
+loop. A four times larger tail with the degeneration scaled down (the last two rows) helps
+ss_cold a little and rings more at ff_hot, so a further pole, probably cx behind Rc with the
+pair's 2000 um2 of gate, comes near the crossover as well. The loop needs more bandwidth at
+0 C with its phase margin kept at 85 C, and a loop-gain bench of the hold loop alone would
+show where its poles lie. The smaller load also raises its share of the hold offset, which
+``corr`` with samples has not been run for. ``corr``, ``calib``, ``psrr``, ``loop``,
+``startup``, ``flat`` and ``flat_loop`` were not run on any of these changes.
