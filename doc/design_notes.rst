@@ -760,6 +760,10 @@ Two more cuts put a zero in the loop: XCG grown to 2 pF (w=31.6 l=31.6) in serie
 two w=0.35 l=800 segments of res_high_po (about 3 and 1.5 MOhm) from corr_gate, on scratch
 copies of commit 8943d89 with the same command. With 3 MOhm the glitch was 1.30 and 1.78 mV
 and the residue 1.06 and 1.78 mV at ff_hot and tt; with 1.5 MOhm 0.83 and 1.52 mV, and 0.83
-and 1.52 mV. The larger capacitor slows the loop at tt more than the zero helps at ff_hot. Both
-rows stay on ``signoff/pending``, with a loop-gain bench of the hold loop listed beside them.
+and 1.52 mV. The larger capacitor slows the loop at tt more than the zero helps at ff_hot. Two more
+filtered the disturbance instead, with eight w=0.35 l=800 segments and a 2 pF MIM (about 12 us)
+on the gate of XMGV, and on the gates of XMGT and XMGT1 as well (scratch copies of commit
+3f39bb7, same command): the first gave 3.27 and 2.07 mV of glitch and 3.02 and 0.59 mV of
+residue at ff_hot and tt, the second 1.07 and 1.41 mV, and 0.27 and 1.13 mV. Both rows stay on
+``signoff/pending``, with a loop-gain bench of the hold loop listed beside them.
 
