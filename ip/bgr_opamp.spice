@@ -21,7 +21,7 @@ XM2 out1 va tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.5
 * 2 uA a side, ID/W 0.1 uA/um, gm/ID 22.6 so gm1 = 45 uS, gm/gds 116
 * four fingers of 5 um a side, drawn A A B B B B A A
 XMT tail ibias_tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
-* 4 uA, gm/ID 19.7 keeps VDS(sat) near 0.1 V for VA = 0.59 V at ff_hot
+* 4 uA, gm/ID 19.7 keeps VDS(sat) near 0.1 V for VA = 0.56 V at ff_hot (calib bench)
 
 * mirror loads
 XM3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
