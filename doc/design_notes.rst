@@ -175,7 +175,7 @@ Calibration on a slow supply ramp
 ---------------------------------
 
 With a supply ramp of 500 us or more, the VREF detector released por_n while the supply was
-still low, because its trip point rides on vdd - |Vtp|, and the SAR decided on a rising supply.
+still low, because its trip point rides on vdd - ``|Vtp|``, and the SAR decided on a rising supply.
 On the old start-up circuit the ``ramps`` bench at ss_cold gave codes 37, 7, 15, 7 and 7 after a
 1 ms ramp against 38, 31, 34, 32 and 28 after the 10 us ramp, with up to 9.2 mV of offset. por_n
 now also waits for ``supply_ok``.
