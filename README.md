@@ -4,8 +4,9 @@ rasa-bandgap is a self-calibrating 1.2 V bandgap reference for SKY130, IP for th
 wearable biopotential monitor. At every power-up its error amplifier runs as a comparator, a
 6-bit successive-approximation search trims the amplifier's offset through a current DAC, and
 then the loop closes and the code is held, so parts agree without a production trim. A buffered
-output at 2/3 of VREF (vref_lv, 0.82 V) drives the converter. Supply 1.71 to 1.89 V, 0 to
-85 C, a 100 kHz clock and a 10 us supply ramp from the system.
+output at 2/3 of VREF (vref_lv, 0.804 V at tt in the run on commit d200bf3, extracted op-amp)
+drives the converter. Supply 1.71 to 1.89 V, 0 to 85 C, a 100 kHz clock and a 10 us supply
+ramp from the system.
 
 ```
               kick                  tail, out bias
